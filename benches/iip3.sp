@@ -1,0 +1,71 @@
+Vernier two-tone intermodulation, all-on and all-off
+.include $ROOT/spice/vernier.spice
+.include $ROOT/benches/word_drive.spice
+.param word=0
+
+* Two tones of 0 dBm available each: 0.632 V open-circuit peak into 50 ohm
+.param tone=0.6325
+vtone1 src1 0 dc 0 sin(0 {tone} 2.09G)
+vtone2 src src1 dc 0 sin(0 {tone} 2.11G)
+rsource src rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh 0 vernier
+xword b0 b1 b2 b3 b4 b5 b6 b7 0 word_drive
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+
+.control
+set num_threads=1
+save rf_out rf_in
++ xdut.xend_in.xbit0.top xdut.xend_in.xbit0.mid xdut.xend_in.xbit0.gate_upper xdut.xend_in.xbit0.gate_lower
++ xdut.xend_in.xbit1.top xdut.xend_in.xbit1.mid xdut.xend_in.xbit1.gate_upper xdut.xend_in.xbit1.gate_lower
++ xdut.xend_in.xbit2.top xdut.xend_in.xbit2.mid xdut.xend_in.xbit2.gate_upper xdut.xend_in.xbit2.gate_lower
++ xdut.xend_in.xbit3.top xdut.xend_in.xbit3.mid xdut.xend_in.xbit3.gate_upper xdut.xend_in.xbit3.gate_lower
++ xdut.xend_in.xbit4.top xdut.xend_in.xbit4.mid xdut.xend_in.xbit4.gate_upper xdut.xend_in.xbit4.gate_lower
++ xdut.xend_in.xbit5.top xdut.xend_in.xbit5.mid xdut.xend_in.xbit5.gate_upper xdut.xend_in.xbit5.gate_lower
++ xdut.xend_in.xbit6.top xdut.xend_in.xbit6.mid xdut.xend_in.xbit6.gate_upper xdut.xend_in.xbit6.gate_lower
++ xdut.xend_in.xbit7.top xdut.xend_in.xbit7.mid xdut.xend_in.xbit7.gate_upper xdut.xend_in.xbit7.gate_lower
+
+* Run both end states
+foreach code 0 255
+  alterparam word = $code
+  if $code = 0
+    set state = off
+  else
+    set state = on
+  end
+  reset
+  tran 10p 120n 0 10p
+  wrdata iip3_{$state}.txt v(rf_out)
+
+
+  * Peak stress on the port-end bank, worst over the probed bits
+  let vds_upper = 0
+  let vds_lower = 0
+  let vgs_upper = 0
+  let junction = 10
+  foreach bit 0 1 2 3 4 5 6 7
+    let top = v(xdut.xend_in.xbit{$bit}.top)
+    let mid = v(xdut.xend_in.xbit{$bit}.mid)
+    let gu = v(xdut.xend_in.xbit{$bit}.gate_upper)
+    let peak = vecmax(abs(top - mid))
+    let vds_upper = (vds_upper + peak + abs(vds_upper - peak))/2
+    let peak = vecmax(abs(mid))
+    let vds_lower = (vds_lower + peak + abs(vds_lower - peak))/2
+    let peak = vecmax(abs(gu - mid))
+    let vgs_upper = (vgs_upper + peak + abs(vgs_upper - peak))/2
+    let low = vecmin(top)
+    let junction = (junction + low - abs(junction - low))/2
+    let low = vecmin(mid)
+    let junction = (junction + low - abs(junction - low))/2
+  end
+  let port = vecmax(abs(v(rf_in)))
+  echo "peak_vds_upper_{$state}_v = $&vds_upper"
+  echo "peak_vds_lower_{$state}_v = $&vds_lower"
+  echo "peak_vgs_upper_{$state}_v = $&vgs_upper"
+  echo "min_channel_{$state}_v = $&junction"
+  echo "peak_port_{$state}_v = $&port"
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+Vernier midscale settling through the shifters
+.include $ROOT/spice/vernier.spice
+
+* Bank word 0x7F, 0x80 at 100 ns, back to 0x7F at 700 ns, 200 ps edges
+* Each bit leaves through 1 kohm, about a kit buffer's output.
+vbit0 n0 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit1 n1 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit2 n2 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit3 n3 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit4 n4 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit5 n5 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit6 n6 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit7 n7 0 pwl(0 0 100n 0 100.2n {vdd} 700n {vdd} 700.2n 0)
+rbit0 n0 b0 1k
+rbit1 n1 b1 1k
+rbit2 n2 b2 1k
+rbit3 n3 b3 1k
+rbit4 n4 b4 1k
+rbit5 n5 b5 1k
+rbit6 n6 b6 1k
+rbit7 n7 b7 1k
+
+xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh 0 vernier
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+rport_in rf_in 0 50
+rport_out rf_out 0 50
+
+.control
+set num_threads=1
+save xdut.g0 xdut.c0 xdut.g1 xdut.c1 xdut.g2 xdut.c2 xdut.g3 xdut.c3 xdut.g4 xdut.c4 xdut.g5 xdut.c5 xdut.g6 xdut.c6 xdut.g7 xdut.c7
+save xdut.xend_in.xbit0.gate_upper xdut.xend_in.xbit0.gate_lower xdut.xend_in.xbit0.top xdut.xend_in.xbit0.mid
+save xdut.xend_in.xbit1.gate_upper xdut.xend_in.xbit1.gate_lower xdut.xend_in.xbit1.top xdut.xend_in.xbit1.mid
+save xdut.xend_in.xbit2.gate_upper xdut.xend_in.xbit2.gate_lower xdut.xend_in.xbit2.top xdut.xend_in.xbit2.mid
+save xdut.xend_in.xbit3.gate_upper xdut.xend_in.xbit3.gate_lower xdut.xend_in.xbit3.top xdut.xend_in.xbit3.mid
+save xdut.xend_in.xbit4.gate_upper xdut.xend_in.xbit4.gate_lower xdut.xend_in.xbit4.top xdut.xend_in.xbit4.mid
+save xdut.xend_in.xbit5.gate_upper xdut.xend_in.xbit5.gate_lower xdut.xend_in.xbit5.top xdut.xend_in.xbit5.mid
+save xdut.xend_in.xbit6.gate_upper xdut.xend_in.xbit6.gate_lower xdut.xend_in.xbit6.top xdut.xend_in.xbit6.mid
+save xdut.xend_in.xbit7.gate_upper xdut.xend_in.xbit7.gate_lower xdut.xend_in.xbit7.top xdut.xend_in.xbit7.mid
+save xdut.xmid.xbit0.gate_upper xdut.xmid.xbit0.gate_lower xdut.xmid.xbit0.top xdut.xmid.xbit0.mid
+save xdut.xmid.xbit1.gate_upper xdut.xmid.xbit1.gate_lower xdut.xmid.xbit1.top xdut.xmid.xbit1.mid
+save xdut.xmid.xbit2.gate_upper xdut.xmid.xbit2.gate_lower xdut.xmid.xbit2.top xdut.xmid.xbit2.mid
+save xdut.xmid.xbit3.gate_upper xdut.xmid.xbit3.gate_lower xdut.xmid.xbit3.top xdut.xmid.xbit3.mid
+save xdut.xmid.xbit4.gate_upper xdut.xmid.xbit4.gate_lower xdut.xmid.xbit4.top xdut.xmid.xbit4.mid
+save xdut.xmid.xbit5.gate_upper xdut.xmid.xbit5.gate_lower xdut.xmid.xbit5.top xdut.xmid.xbit5.mid
+save xdut.xmid.xbit6.gate_upper xdut.xmid.xbit6.gate_lower xdut.xmid.xbit6.top xdut.xmid.xbit6.mid
+save xdut.xmid.xbit7.gate_upper xdut.xmid.xbit7.gate_lower xdut.xmid.xbit7.top xdut.xmid.xbit7.mid
+save xdut.xend_out.xbit0.gate_upper xdut.xend_out.xbit0.gate_lower xdut.xend_out.xbit0.top xdut.xend_out.xbit0.mid
+save xdut.xend_out.xbit1.gate_upper xdut.xend_out.xbit1.gate_lower xdut.xend_out.xbit1.top xdut.xend_out.xbit1.mid
+save xdut.xend_out.xbit2.gate_upper xdut.xend_out.xbit2.gate_lower xdut.xend_out.xbit2.top xdut.xend_out.xbit2.mid
+save xdut.xend_out.xbit3.gate_upper xdut.xend_out.xbit3.gate_lower xdut.xend_out.xbit3.top xdut.xend_out.xbit3.mid
+save xdut.xend_out.xbit4.gate_upper xdut.xend_out.xbit4.gate_lower xdut.xend_out.xbit4.top xdut.xend_out.xbit4.mid
+save xdut.xend_out.xbit5.gate_upper xdut.xend_out.xbit5.gate_lower xdut.xend_out.xbit5.top xdut.xend_out.xbit5.mid
+save xdut.xend_out.xbit6.gate_upper xdut.xend_out.xbit6.gate_lower xdut.xend_out.xbit6.top xdut.xend_out.xbit6.mid
+save xdut.xend_out.xbit7.gate_upper xdut.xend_out.xbit7.gate_lower xdut.xend_out.xbit7.top xdut.xend_out.xbit7.mid
+tran 1n 1.2u 0 1n
+linearize
+
+* Error 500 ns after each transition, share of the line's own step
+let worst = 0
+foreach direction 1 2
+  let before = 99 + 600*($direction - 1)
+  let after = 600 + 600*($direction - 1)
+  if $direction = 1
+    set name = up
+  else
+    set name = down
+  end
+  foreach bank end_in mid end_out
+    let bank_worst = 0
+    foreach bit 0 1 2 3 4 5 6 7
+      let gate_line = v(xdut.g{$bit})
+      let channel_line = v(xdut.c{$bit})
+      let gate_step = abs(gate_line[after] - gate_line[before])
+      let channel_step = abs(channel_line[after] - channel_line[before])
+      foreach node gate_upper gate_lower
+        let node_v = v(xdut.x{$bank}.xbit{$bit}.{$node})
+        let error = 100*abs(node_v[after] - gate_line[after])/gate_step
+        let bank_worst = (bank_worst + error + abs(bank_worst - error))/2
+      end
+      foreach node top mid
+        let node_v = v(xdut.x{$bank}.xbit{$bit}.{$node})
+        let error = 100*abs(node_v[after] - channel_line[after])/channel_step
+        let bank_worst = (bank_worst + error + abs(bank_worst - error))/2
+      end
+    end
+    echo "settle_{$name}_{$bank}_pct = $&bank_worst"
+    let worst = (worst + bank_worst + abs(worst - bank_worst))/2
+  end
+end
+echo "settle_err_pct = $&worst"
+.endc
+.end

@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each entry is a failure met while building the vernier, with its cause and the
+fix that was taken.
+
+Bank cells
+----------
+
+F-1 Off state read as very lossy (off Q 2.2) with one wide device a switch
+   The kit's PSP card scales the bulk resistance as if the whole width were one
+   finger. Each switch is now built of units of four 5 um fingers, which gave
+   an off-state Q near 20 and Ron times Coff of 1.1 ps.
+
+F-2 Sizing loop ran away
+   Width raised the gate capacitance, which shortened the gate resistor to
+   keep 12 ns, which added capacitance to ``top``, which asked for more width.
+   The resistor lengths are now capped (15, 13 and 20 um for gate, top and
+   mid) and the width is set by the larger of the ratio and Q targets.
+
+F-3 The three smallest cells miss Con/Coff of 5
+   The rhigh heads and the device edges add about the same fixed capacitance
+   to every cell, which weighs most on the LSB. The best found for the LSB at
+   a Q of 14.5 was about 3.4. The cells are kept, because the trim map absorbs
+   the smaller steps and the range and step rows are met.
+
+F-4 All-on bank capacitance 1.7 % under the line budget
+   The bit weights sum to 244.5 LSB while the budget's end values imply 250.6
+   LSB. The LSB and the weights were kept, and the range at 1.8 GHz still
+   comes to 56.2 deg at typ against a 57 deg budget.
+
+Shifter
+-------
+
+F-5 Gate line 1.07 % off at 10 ns at slow_cold
+   The last pmos was too weak and the rising edge waited on the weak latch
+   pmos. The last stage was widened to 340 um and the chain now starts from
+   the node with the fast pull-down.
+
+F-6 Gate line 1.31 % off at 10 ns at slow_hot
+   The hv nmos on-resistance nearly doubles at 125 C. The last nmos was
+   widened to 90 um.
+
+F-7 Power-on clear left the gate line low at both cold corners
+   The first chain stage's pmos gate coupled the latch node up. A second
+   cap_cmim from that node to vss was added.
+
+F-8 114 uA from vddh in the cleared state at fast_cold
+   With both pull-downs off the latch node floated at 1.17 V and the first
+   chain stage conducted. A weak keeper now holds it at 0.
+
+F-9 The keeper cost the latch its flip margin at slow_cold
+   A 0.5/1 um keeper held the node against the latch pmos. It was made
+   0.3/8 um and the pull-downs were raised from 14 to 20 um.
+
+Calibration map and its hookup
+------------------------------
+
+F-10 Map loaded 1.2 ns after the clock edge in d_cosim
+   The d_cosim model has its own ``delay`` parameter with a 1 ns default, like
+   the bridges. The function bench and the hookup deck set ``delay=300p`` and
+   give every bridge its edge and delay times.
+
+F-11 Trim table stayed unknown after reset in a first Icarus run
+   The reset input started at 0 with no falling edge, so the asynchronous
+   reset never fired. The stimulus now drives reset from X to 0, as a real
+   power-up does.
+
+F-12 A local named ``before`` did not parse
+   It is a reserved word in SystemVerilog. The signal was renamed.
+
+Reduction
+---------
+
+F-13 ngspice wrote no Touchstone file
+   ``wrs2p`` needs the vector ``Rbase``, which the .sp analysis does not
+   create. Every deck that writes Touchstone files sets it to 50 ohm.
+
+F-14 The swapped-port test passed on a swapped file
+   A lossless two-port has equal reflection at both ports, so swapping them
+   changes nothing that the reduction reads. The test network now carries a
+   20 ohm series loss.
+
+Benches
+-------
+
+F-15 The settle and iip3 decks stopped on "vector up is not available"
+   An ngspice ``if`` compares vectors, not words, so a loop over the words up
+   and down failed. The loops now run over numbers and set the names apart.
+
+F-16 The quiescent maximum kept only the last word
+   A vector assigned after an analysis lands in that analysis' plot and is
+   lost with it. The running maximum is kept in the constant plot.
+
+F-17 Every bank state took 1.3 s in the S-parameter sweep
+   ``alterparam`` with ``reset`` parses the whole netlist again for each state.
+   The sweep now steps the bit sources with ``alter``, and each operating
+   point, which the shifter latches send into gmin stepping, takes about 110
+   iterations with a gmin factor of 1000 instead of 190. A state now takes
+   about 0.45 s.
+
+F-18 The two-tone run took 800 s
+   A 4 ps step limit gave 120 points a cycle and the eight shifters dominate
+   every iteration. A 10 ps limit moves IIP3 of the all-off state by 0.01 dB
+   and cuts the run to 260 s.

@@ -1,0 +1,1 @@
+# Vernier RF reductions

@@ -1,0 +1,165 @@
+"""Whole-circuit function run: phase span, word checks and transition excursions."""
+
+import os
+import sys
+
+import numpy as np
+
+from vernier_rf.iip3 import tone_phasor
+from vernier_rf.trim import linear_map as reset_table
+from vernier_rf.wrdata import read_wrdata
+
+FREQUENCY = 2.1e9
+DWELL = 200e-9
+WINDOW = 50e-9
+SEGMENTS = (0, 127, 0, 85, 63, 64)
+
+# Line budget at the bank nodes, for the expected phase of the middle words
+BIT_WEIGHTS = (1, 2, 4, 8, 16, 30.5, 61, 122)
+COIL_HENRY = 3.0e-9
+COIL_Q = 15.0
+END_FARAD = (0.48e-12, 1.47e-12)
+MID_FARAD = (0.95e-12, 2.93e-12)
+Z0 = 50.0
+
+
+class FunctionError(ValueError):
+    """The function run's record is missing, short or inconsistent."""
+
+
+def linear_map(word):
+    """Bank word of the reset table."""
+    return reset_table()[word]
+
+
+def bank_fraction(bank):
+    """Share of the full capacitance swing that a bank word switches in."""
+    weights = np.array(BIT_WEIGHTS)
+    bits = np.array([(bank >> k) & 1 for k in range(8)])
+    return float(np.dot(bits, weights) / weights.sum())
+
+
+def line_lag_deg(fraction, frequency=FREQUENCY):
+    """Phase lag of the budget line with every bank a given share of its swing."""
+    omega = 2 * np.pi * frequency
+    coil = complex(omega * COIL_HENRY / COIL_Q * (frequency / 2.1e9), omega * COIL_HENRY)
+    end = END_FARAD[0] + fraction * (END_FARAD[1] - END_FARAD[0])
+    mid = MID_FARAD[0] + fraction * (MID_FARAD[1] - MID_FARAD[0])
+
+    def shunt(farad):
+        return np.array([[1, 0], [1j * omega * farad, 1]])
+
+    series = np.array([[1, coil], [0, 1]])
+    abcd = shunt(end) @ series @ shunt(mid) @ series @ shunt(end)
+    a, b, c, d = abcd.ravel()
+    s21 = 2 / (a + b / Z0 + c * Z0 + d)
+    return -np.degrees(np.angle(s21))
+
+
+def expected_share(word):
+    """Expected phase change from word 0, as a share of the change to word 127."""
+    low = line_lag_deg(0.0)
+    high = line_lag_deg(1.0)
+    return (line_lag_deg(bank_fraction(linear_map(word))) - low) / (high - low)
+
+
+def lock_in(time, signal, start, stop, frequency=FREQUENCY):
+    """Complex amplitude of one tone over a window of whole cycles."""
+    try:
+        return tone_phasor(time, signal, frequency, (start, stop))
+    except ValueError as error:
+        raise FunctionError(str(error)) from None
+
+
+def lag_between(reference, phasor):
+    """Extra phase lag of phasor behind reference, in degrees."""
+    return -np.degrees(np.angle(phasor * np.conj(reference)))
+
+
+def segment_phasors(time, output):
+    """Settled phasor of each segment, over the last WINDOW of its dwell."""
+    phasors = []
+    for index in range(len(SEGMENTS)):
+        stop = (index + 1) * DWELL
+        phasors.append(lock_in(time, output, stop - WINDOW, stop))
+    return phasors
+
+
+def bank_words(time, lines, threshold):
+    """Bank word on the b0..b7 lines at the end of every segment."""
+    words = []
+    for index in range(len(SEGMENTS)):
+        at = np.searchsorted(time, (index + 1) * DWELL - 1e-9)
+        at = min(at, len(time) - 1)
+        words.append(sum(int(lines[k][at] > threshold) << k for k in range(8)))
+    return words
+
+
+def excursion_deg(time, output, start, before, after):
+    """Largest swing of the cycle-by-cycle phase outside its settled end values."""
+    cycle = 1 / FREQUENCY
+    low = min(0.0, lag_between(before, after))
+    high = max(0.0, lag_between(before, after))
+    worst = 0.0
+    for offset in np.arange(0, DWELL - WINDOW, cycle):
+        window_start = start + offset
+        lag = lag_between(before, lock_in(time, output, window_start, window_start + 2 * cycle))
+        worst = max(worst, lag - high, low - lag)
+    return worst
+
+
+def reduce(time, output, lines, vdd):
+    """Every figure of the function run, as (name, value) pairs."""
+    if time[-1] < len(SEGMENTS) * DWELL - 1e-12:
+        raise FunctionError(f"the record ends at {time[-1]:g} s, before the last segment")
+    phasors = segment_phasors(time, output)
+    lags = [lag_between(phasors[0], phasor) for phasor in phasors]
+    span = lags[1]
+    figures = [("span_deg", span), ("return_deg", lags[2])]
+
+    # Check the bank word that reached the shifters
+    applied = bank_words(time, lines, vdd / 2)
+    wrong = sum(int(word != linear_map(phase)) for word, phase in zip(applied, SEGMENTS))
+    figures.append(("bank_word_errors", wrong))
+    for phase, word in zip(SEGMENTS, applied):
+        figures.append((f"bank_word_phase{phase}", word))
+
+    # Compare the middle words with the line's expected shape
+    worst_share = 0.0
+    for index, phase in enumerate(SEGMENTS):
+        if phase in (0, 127):
+            continue
+        share = lags[index] / span
+        error = 100 * abs(share - expected_share(phase))
+        figures.append((f"share_phase{phase}_pct", 100 * share))
+        worst_share = max(worst_share, error)
+    figures.append(("word_err_pct", worst_share))
+
+    # Record the excursion of every transition
+    for index in range(1, len(SEGMENTS)):
+        before = phasors[index - 1]
+        after = phasors[index]
+        name = f"excursion_{SEGMENTS[index - 1]}_to_{SEGMENTS[index]}_deg"
+        figures.append((name, excursion_deg(time, output, index * DWELL, before, after)))
+    return figures
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    record = read_wrdata(os.path.join(folder, "function.txt"))
+    if len(record.values) != 9:
+        raise FunctionError(f"function.txt holds {len(record.values)} vectors, expected rf_out and b0..b7")
+    if "SIGNOFF_VDD" not in os.environ:
+        raise FunctionError("SIGNOFF_VDD is not set, so the bank lines cannot be read")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for name, value in reduce(record.scale, record.values[0], record.values[1:], vdd):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (FunctionError, ValueError, OSError) as error:
+        print(f"function: {error}", file=sys.stderr)
+        sys.exit(1)
