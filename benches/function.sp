@@ -13,14 +13,14 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 35n 0 35.1n {vdd})
 rrst rst_src rst_n 50
 
-* Phase words 0, 127, 0, 85, 63, 64, one every 200 ns, changed on falling clock edges
-vp6 p6_src 0 pwl(0 0 215n 0 215.1n {vdd} 415n {vdd} 415.1n 0 615n 0 615.1n {vdd} 815n {vdd} 815.1n 0 1015n 0 1015.1n {vdd})
-vp5 p5_src 0 pwl(0 0 215n 0 215.1n {vdd} 415n {vdd} 415.1n 0 815n 0 815.1n {vdd} 1015n {vdd} 1015.1n 0)
-vp4 p4_src 0 pwl(0 0 215n 0 215.1n {vdd} 415n {vdd} 415.1n 0 615n 0 615.1n {vdd} 1015n {vdd} 1015.1n 0)
-vp3 p3_src 0 pwl(0 0 215n 0 215.1n {vdd} 415n {vdd} 415.1n 0 815n 0 815.1n {vdd} 1015n {vdd} 1015.1n 0)
-vp2 p2_src 0 pwl(0 0 215n 0 215.1n {vdd} 415n {vdd} 415.1n 0 615n 0 615.1n {vdd} 1015n {vdd} 1015.1n 0)
-vp1 p1_src 0 pwl(0 0 215n 0 215.1n {vdd} 415n {vdd} 415.1n 0 815n 0 815.1n {vdd} 1015n {vdd} 1015.1n 0)
-vp0 p0_src 0 pwl(0 0 215n 0 215.1n {vdd} 415n {vdd} 415.1n 0 615n 0 615.1n {vdd} 1015n {vdd} 1015.1n 0)
+* Phase words 0, 127, 0, 85, 63, 64, one every 120 ns, changed on falling clock edges
+vp6 p6_src 0 pwl(0 0 135n 0 135.1n {vdd} 255n {vdd} 255.1n 0 375n 0 375.1n {vdd} 495n {vdd} 495.1n 0 615n 0 615.1n {vdd})
+vp5 p5_src 0 pwl(0 0 135n 0 135.1n {vdd} 255n {vdd} 255.1n 0 495n 0 495.1n {vdd} 615n {vdd} 615.1n 0)
+vp4 p4_src 0 pwl(0 0 135n 0 135.1n {vdd} 255n {vdd} 255.1n 0 375n 0 375.1n {vdd} 615n {vdd} 615.1n 0)
+vp3 p3_src 0 pwl(0 0 135n 0 135.1n {vdd} 255n {vdd} 255.1n 0 495n 0 495.1n {vdd} 615n {vdd} 615.1n 0)
+vp2 p2_src 0 pwl(0 0 135n 0 135.1n {vdd} 255n {vdd} 255.1n 0 375n 0 375.1n {vdd} 615n {vdd} 615.1n 0)
+vp1 p1_src 0 pwl(0 0 135n 0 135.1n {vdd} 255n {vdd} 255.1n 0 495n 0 495.1n {vdd} 615n {vdd} 615.1n 0)
+vp0 p0_src 0 pwl(0 0 135n 0 135.1n {vdd} 255n {vdd} 255.1n 0 375n 0 375.1n {vdd} 615n {vdd} 615.1n 0)
 rp6 p6_src p6 50
 rp5 p5_src p5 50
 rp4 p4_src p4 50
@@ -70,10 +70,15 @@ rsource tone rf_in 50
 rload rf_out 0 50
 xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh 0 vernier
 
+* The shifters dominate every time point and truncation error holds the step
+* near 7 ps at reltol 1e-4. A tenfold looser reltol doubles the step, and the
+* phase differences that this run reads are far coarser than that tolerance.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save rf_out b0 b1 b2 b3 b4 b5 b6 b7
-tran 20p 1200n 0 20p
+tran 20p 720n 0 20p
 wrdata function.txt v(rf_out) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
 .endc
 .end

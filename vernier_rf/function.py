@@ -6,12 +6,13 @@ import sys
 import numpy as np
 
 from vernier_rf.iip3 import tone_phasor
+from vernier_rf.inputs import run_folder
 from vernier_rf.trim import linear_map as reset_table
 from vernier_rf.wrdata import read_wrdata
 
 FREQUENCY = 2.1e9
-DWELL = 200e-9
-WINDOW = 50e-9
+DWELL = 120e-9
+WINDOW = 30e-9
 SEGMENTS = (0, 127, 0, 85, 63, 64)
 
 # Line budget at the bank nodes, for the expected phase of the middle words
@@ -145,7 +146,7 @@ def reduce(time, output, lines, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv[1:])
     record = read_wrdata(os.path.join(folder, "function.txt"))
     if len(record.values) != 9:
         raise FunctionError(f"function.txt holds {len(record.values)} vectors, expected rf_out and b0..b7")

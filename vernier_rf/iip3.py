@@ -1,11 +1,11 @@
 # Two-tone IIP3 reduction
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .inputs import run_folder
 from .wrdata import WrdataError, read_wrdata
 
 F1_HZ = 2.09e9
@@ -96,13 +96,9 @@ def reduce_file(path):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: no directory given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
     results = {}
     try:
+        directory = run_folder(argv)
         for state in ("on", "off"):
             path = Path(directory) / f"iip3_{state}.txt"
             print(f"reading {path}", file=sys.stderr)

@@ -1,12 +1,12 @@
 # Bank-state S-parameter reduction
 
 import csv
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .inputs import run_folder
 from .touchstone import TouchstoneError, read_s2p
 
 STATES = 256
@@ -84,12 +84,8 @@ def write_summary(path, frequencies, table):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: no directory given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
     try:
+        directory = run_folder(argv)
         print(f"reading {STATES} states from {directory}", file=sys.stderr)
         s = load_states(directory)
         figures, table = reduce_states(s, GRID_HZ)

@@ -6,15 +6,11 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from .inputs import InputError
 
-class TouchstoneError(ValueError):
+
+class TouchstoneError(InputError):
     """A Touchstone file that is missing, cut short, garbled or off its grid."""
-
-    def __init__(self, path, message, line=None):
-        where = f"{path}:{line}" if line is not None else f"{path}"
-        super().__init__(f"{where}: {message}")
-        self.path = str(path)
-        self.line = line
 
 
 UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}

@@ -1,11 +1,11 @@
 # Trim table search
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .inputs import run_folder
 from .sparams import STATES, phase_lag_deg
 from .touchstone import TouchstoneError, read_s2p
 
@@ -113,12 +113,8 @@ def write_hex(path, table):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: no directory given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
     try:
+        directory = run_folder(argv)
         print(f"reading {STATES} states at {TRIM_HZ / 1e9:g} GHz from {directory}", file=sys.stderr)
         missing = [state for state in range(STATES) if not (Path(directory) / f"state_{state:03d}.s2p").is_file()]
         if missing:

@@ -5,15 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .inputs import InputError
 
-class WrdataError(ValueError):
+
+class WrdataError(InputError):
     """A wrdata file that is missing, empty, cut short or garbled."""
-
-    def __init__(self, path, message, line=None):
-        where = f"{path}:{line}" if line is not None else f"{path}"
-        super().__init__(f"{where}: {message}")
-        self.path = str(path)
-        self.line = line
 
 
 @dataclass

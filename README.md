@@ -123,6 +123,8 @@ The map loads all eight bank lines on one clock edge. A bit that turns on closes
 
 Reset clears the bank word to 0 (all bits off) and loads the table with the linear map, entry p being {p[6:0], p[6]}, so the vernier works uncalibrated straight after reset. The output register loads the entry that the phase word selects, on one rising edge for all eight lines, whenever the phase word differs from the one last loaded or that entry has just been written. The table and the output register sit behind clock gates, so with the codes static only the gating cells see the clock.
 
+The map's share of the quiescent current must be taken from the routed netlist, with its clock tree and extracted wire capacitance, the clock at 50 MHz and every other input static. A synthesised netlist has no clock buffers or clock wiring, and the 4.2 uA left after leakage is only 70 fF switched at 1.2 V and 50 MHz. The few root clock gates are to be placed beside the clock pin.
+
 ### Production trim
 
 The trim table of one part is built from its own sweep.
