@@ -33,8 +33,25 @@ Every figure below comes from the schematic (transistors with junction areas and
 | Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0001 % | settle |
 | Quiescent current, transistor part | | 0.059 uA | quiescent |
 | Quiescent current, with the map | at most 5 uA | not counted yet | quiescent |
-| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | FUNCTION_SPAN | function |
+| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 69.4 deg | function |
 | Loss spread over all states (stretch) | at most 1.5 dB | 1.07 dB | sparams |
+
+The whole-circuit run agrees with the S-parameter sweep: its span of 69.4 deg compares with a range of 68.6 deg at 2.1 GHz, it reads the expected bank word on b0 to b7 in every segment, and the phase of words 85, 63 and 64 lies within 0.4 % of the span of the line's expected shape.
+
+The other corners were run one bench at a time with `signoff sim signoff/vernier.toml BENCH --corner CORNER --samples 0`, also on the schematic:
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Range at 1.8 GHz (deg) | 56.2 | 59.6 | 60.6 | 52.2 |
+| Largest step after the map (deg) | 0.687 | 0.736 | 0.753 | 0.626 |
+| Worst loss at 2.4 GHz (dB) | 1.88 | 2.71 | 2.03 | 1.45 |
+| Least return loss (dB) | 14.3 | 14.5 | 14.3 | 13.2 |
+| Loss spread (dB, stretch 1.5) | 1.07 | 1.88 | 1.25 | 0.65 |
+| IIP3 all-off (dBm) | 38.6 | 37.4 | 38.5 | 39.5 |
+| IIP3 all-on (dBm) | 56 | 52 | 55 | 62 |
+| Settling error at 500 ns (%) | 0.0001 | 0.011 | 0.006 | 0.000005 |
+
+The loss-spread stretch row is missed at slow_hot, as the line budget expected.
 
 The IIP3 of the all-on state is limited by the simulator's noise floor (its third-order products sit near -114 dBm), so 56 dBm is a lower bound.
 
@@ -107,7 +124,7 @@ Bring vdd up first and take vddh down first. If vddh comes up while vdd is absen
 
 ## Switching
 
-The map loads all eight bank lines on one clock edge. A bit that turns on closes within a few ns, while a bit that turns off must first discharge its gate, so for a short time after a change the bank holds more capacitance than either end state. The function bench prints the phase excursion of every transition. At the typical corner the midscale step from phase word 63 to 64 swings the phase by EXCURSION_MID beyond its end values.
+The map loads all eight bank lines on one clock edge. A bit that turns on closes within a few ns, while a bit that turns off must first discharge its gate, so for a short time after a change the bank holds more capacitance than either end state. The function bench prints the phase excursion of every transition. At the typical corner the midscale step from phase word 63 to 64 swings the phase by 28 deg beyond its end values, because the bits that turn on (0 and 7) close before the six that turn off have opened. The step from 85 to 63 swings 20 deg. Software that steps the phase word in a closed loop should allow for this, or step through the table one entry at a time.
 
 ## Calibration map
 
@@ -148,7 +165,7 @@ One run of each transient bench at the typical corner, on one core each (8 cores
 |---|---|
 | settle | 21 s |
 | iip3 (two states, 120 ns each at 10 ps steps) | 260 s |
-| function (1.2 us at 20 ps steps) | FUNCTION_TIME |
+| function (720 ns at up to 20 ps steps) | 638 s |
 | sparams (256 states, 13 frequencies) | 168 s |
 | trim (nominal and 20 mismatch samples, 8 at a time) | 985 s |
 
