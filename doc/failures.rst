@@ -103,3 +103,11 @@ F-18 The two-tone run took 800 s
    A 4 ps step limit gave 120 points a cycle and the eight shifters dominate
    every iteration. A 10 ps limit moves IIP3 of the all-off state by 0.01 dB
    and cuts the run to 260 s.
+
+F-19 The CI run takes 75 minutes on 8 cores
+   The trim bench runs 84 times (four corners, each nominal and with 20
+   mismatch samples) over 256 operating points, and at fast_cold every
+   operating point needs several times the iterations that it needs at typ.
+   Not fixed yet. The next step is an operating point that starts from a
+   good guess for each bank word, so that the shifter latches no longer send
+   it into gmin stepping.

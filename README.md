@@ -17,43 +17,44 @@ The vernier is a capacitor-loaded lumped line of two pi sections. Each of the th
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), run with `signoff sim signoff/vernier.toml BENCH --corner typ`. No block has been drawn or extracted yet, so no figure is from an extracted layout. The corner runs are in the last CI sign-off run, whose table signoff writes to build/signoff/vernier/spec/table.md.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads). No block has been drawn or extracted yet, so no figure is from an extracted layout. The figures are those of the sign-off run that `.ci/run` makes (`signoff run signoff/vernier.toml`, all four corners, 20 mismatch samples for the step row), whose table signoff writes to build/signoff/vernier/spec/table.md. That run ends SIGNOFF OPEN, with every failing item on the pending list.
 
-| Row | Limit | Typical | Bench |
-|---|---|---|---|
-| Phase range at 1.8 GHz | at least 45 deg | 56.2 deg | sparams |
-| Phase range at 2.1 and 2.4 GHz | | 68.6 and 83.0 deg | sparams |
-| Largest step after the map, 2.1 GHz | at most 0.9 deg | 0.687 deg | trim |
-| Same, 20 mismatch samples | at most 0.9 deg | 0.684 to 0.692 deg | trim |
-| Largest step of the reset table (before the map) | | 0.704 deg | trim |
-| Worst insertion loss at 2.4 GHz | at most 4.5 dB | 1.88 dB | sparams |
-| Least return loss, both ports, 1.8 to 2.4 GHz | at least 10 dB | 14.3 dB | sparams |
-| IIP3, all-on | at least 20 dBm (stretch 30) | 56 dBm | iip3 |
-| IIP3, all-off | at least 20 dBm (stretch 30) | 38.6 dBm | iip3 |
-| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0001 % | settle |
-| Quiescent current, transistor part | | 0.059 uA | quiescent |
-| Quiescent current, with the map | at most 5 uA | not counted yet | quiescent |
-| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 69.4 deg | function |
-| Loss spread over all states (stretch) | at most 1.5 dB | 1.07 dB | sparams |
+| Row | Limit | Typical | Worst corner | Bench |
+|---|---|---|---|---|
+| Phase range at 1.8 GHz | at least 45 deg | 56.2 deg | 52.2 deg (fast_cold) | sparams |
+| Largest step after the map, 2.1 GHz | at most 0.9 deg | 0.687 deg | 0.753 deg (slow_cold) | trim |
+| Same, every mismatch sample with its own table | at most 0.9 deg | 0.684 to 0.692 deg | 0.755 deg (slow_cold) | trim |
+| Worst insertion loss at 2.4 GHz | at most 4.5 dB | 1.88 dB | 2.71 dB (slow_hot) | sparams |
+| Least return loss, both ports, 1.8 to 2.4 GHz | at least 10 dB | 14.3 dB | 13.2 dB (fast_cold) | sparams |
+| IIP3, all-on (stretch 30 dBm) | at least 20 dBm | 58.0 dBm | 52.0 dBm (slow_hot) | iip3 |
+| IIP3, all-off (stretch 30 dBm) | at least 20 dBm | 38.6 dBm | 37.4 dBm (slow_hot) | iip3 |
+| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0001 % | 0.011 % (slow_hot) | settle |
+| Quiescent current, both supplies | at most 5 uA | not counted yet | | quiescent |
+| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 69.4 deg | 63.9 deg (fast_cold) | function |
+| Loss spread over all states (stretch) | at most 1.5 dB | 1.07 dB | 1.88 dB (slow_hot), missed | sparams |
 
-The whole-circuit run agrees with the S-parameter sweep: its span of 69.4 deg compares with a range of 68.6 deg at 2.1 GHz, it reads the expected bank word on b0 to b7 in every segment, and the phase of words 85, 63 and 64 lies within 0.4 % of the span of the line's expected shape.
+The quiescent bench prints only its transistor part, 0.059 uA at typ, because the map's power is not counted yet, so it prints no total and the row stays open. The loss-spread stretch row is missed at slow_hot, as the line budget expected.
 
-The other corners were run one bench at a time with `signoff sim signoff/vernier.toml BENCH --corner CORNER --samples 0`, also on the schematic:
+Figures by corner, from the same run:
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | Range at 1.8 GHz (deg) | 56.2 | 59.6 | 60.6 | 52.2 |
 | Largest step after the map (deg) | 0.687 | 0.736 | 0.753 | 0.626 |
+| Same, 20 mismatch samples (deg) | 0.684 to 0.692 | 0.732 to 0.739 | 0.749 to 0.755 | 0.625 to 0.630 |
 | Worst loss at 2.4 GHz (dB) | 1.88 | 2.71 | 2.03 | 1.45 |
 | Least return loss (dB) | 14.3 | 14.5 | 14.3 | 13.2 |
-| Loss spread (dB, stretch 1.5) | 1.07 | 1.88 | 1.25 | 0.65 |
+| Loss spread (dB) | 1.07 | 1.88 | 1.25 | 0.65 |
 | IIP3 all-off (dBm) | 38.6 | 37.4 | 38.5 | 39.5 |
-| IIP3 all-on (dBm) | 56 | 52 | 55 | 62 |
+| IIP3 all-on (dBm) | 58.0 | 52.0 | 54.7 | 61.8 |
 | Settling error at 500 ns (%) | 0.0001 | 0.011 | 0.006 | 0.000005 |
+| Whole-circuit span (deg) | 69.4 | 73.9 | 75.5 | 63.9 |
+| Middle words against the line's shape (% of span) | 0.32 | 0.61 | 0.57 | 0.27 |
+| Excursion from word 63 to 64 (deg) | 28.1 | 27.8 | 30.2 | 27.2 |
 
-The loss-spread stretch row is missed at slow_hot, as the line budget expected.
+The whole-circuit run agrees with the S-parameter sweep: its span of 69.4 deg at typ compares with a range of 68.6 deg at 2.1 GHz, and it reads the expected bank word on b0 to b7 in every segment at every corner. The largest step of the reset table, before calibration, is 0.704 deg at typ.
 
-The IIP3 of the all-on state is limited by the simulator's noise floor (its third-order products sit near -114 dBm), so 56 dBm is a lower bound.
+The IIP3 of the all-on state is limited by the simulator's noise floor (its third-order products sit near -115 dBm), so those figures are lower bounds.
 
 Peak voltages at two tones of 0 dBm on the port-end bank, typical corner: an off stack holds at most 1.33 V gate to channel and 1.26 V drain to source, and its channel nodes stay at least 0.57 V above ground, so no junction is forward biased.
 
@@ -110,7 +111,7 @@ Every bit has an on-state Q of at least 15.9 at typ and 9.5 at slow_hot. The thr
 
 ### Shifter
 
-The gate line comes from a cross-coupled sg13_hv_pmos latch with sg13_hv_nmos pull-downs, followed by a vddh inverter chain. The channel line comes from an sg13_lv inverter chain on vdd, so it never carries vddh. Neither state draws static current. At slow_cold the latch still flips with its pull-downs at 0.35 of their size, and both lines settle within 1 % in 10 ns into the load of three banks at every corner.
+The gate line comes from a cross-coupled sg13_hv_pmos latch with sg13_hv_nmos pull-downs, followed by a vddh inverter chain. The channel line comes from an sg13_lv inverter chain on vdd, so it never carries vddh. Neither state draws static current. At slow_cold the latch still flips with its pull-downs at half their size, so it has at least twice the pull-down current that it needs, and both lines settle within 1 % in 10 ns into the load of three banks at every corner (`make shifter`, which runs the shifter_drive bench with estimated bank loads). The last stage of the gate line has no break-before-make, so a shifter that switches draws up to 45 mA from vddh for well under a nanosecond (29 pC at fast_cold). Decouple vddh close to the shifters.
 
 ## Supplies and power-up
 
@@ -124,7 +125,7 @@ Bring vdd up first and take vddh down first. If vddh comes up while vdd is absen
 
 ## Switching
 
-The map loads all eight bank lines on one clock edge. A bit that turns on closes within a few ns, while a bit that turns off must first discharge its gate, so for a short time after a change the bank holds more capacitance than either end state. The function bench prints the phase excursion of every transition. At the typical corner the midscale step from phase word 63 to 64 swings the phase by 28 deg beyond its end values, because the bits that turn on (0 and 7) close before the six that turn off have opened. The step from 85 to 63 swings 20 deg. Software that steps the phase word in a closed loop should allow for this, or step through the table one entry at a time.
+The map loads all eight bank lines on one clock edge. A bit that turns on closes within a few ns, while a bit that turns off must first discharge its gate, so for a short time after a change the bank holds more capacitance than either end state. The function bench prints the phase excursion of every transition. The midscale step from phase word 63 to 64 swings the phase by 27 to 30 deg beyond its end values over the corners, because the bits that turn on (0 and 7) close before the six that turn off have opened. The step from 85 to 63 swings 18 to 22 deg. Software that steps the phase word in a closed loop should allow for this, or step through the table one entry at a time.
 
 ## Calibration map
 
@@ -159,15 +160,17 @@ Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run t
 
 ## Run times
 
-One run of each transient bench at the typical corner, on one core each (8 cores shared):
+One run of each bench at the typical corner, each on one core of 8:
 
 | Bench | Wall time |
 |---|---|
 | settle | 21 s |
-| iip3 (two states, 120 ns each at 10 ps steps) | 260 s |
+| iip3 (two states, 120 ns each at 10 ps steps, run as plain ngspice on the same deck) | 260 s |
 | function (720 ns at up to 20 ps steps) | 638 s |
 | sparams (256 states, 13 frequencies) | 168 s |
 | trim (nominal and 20 mismatch samples, 8 at a time) | 985 s |
+
+The whole CI run took 4,507 s (75 minutes) on 8 cores, well over the 30 minutes aimed at. The trim bench takes about 56 minutes of it: 84 runs of 256 operating points, each of which goes through gmin stepping because of the shifter latches, and a fast_cold run takes 450 to 840 s.
 
 ## References
 
