@@ -1,14 +1,14 @@
-"""Whole-circuit function run: phase span, word checks and transition excursions."""
+# Whole-circuit function run
 
 import os
 import sys
 
 import numpy as np
 
-from vernier_rf.iip3 import tone_phasor
-from vernier_rf.inputs import run_folder
-from vernier_rf.trim import linear_map as reset_table
-from vernier_rf.wrdata import read_wrdata
+from .iip3 import tone_phasor
+from .inputs import run_folder
+from .trim import linear_map as reset_table
+from .wrdata import read_wrdata
 
 FREQUENCY = 2.1e9
 DWELL = 120e-9
