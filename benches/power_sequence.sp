@@ -56,56 +56,85 @@ let ivddh = -vddh#branch
 let vdd_level = vecmax(v(vdd))
 let vddh_level = vecmax(v(vddh))
 
+* Mark every measure, so that one that finds nothing is caught below
+set measures = ( g_por c_por vddh_por vdd_por g_off c_off g_on c_on g_clear c_clear )
+set measures = ( $measures vddh_off vdd_off vddh_on vdd_on vddh_clear vdd_clear vddh_down vdd_down )
+set measures = ( $measures vddh_peak vdd_peak g_min c_min )
+foreach measure $measures
+  let $measure = -1e30
+end
+
 * Phase 1: vddh alone
-meas tran g_por_v find v(g) at=14u
-meas tran c_por_v find v(c) at=14u
-meas tran i_ramp_peak max ivddh from=1u to=15u
-meas tran i_por_static avg ivddh from=13u to=15u
-let ivddh_ramp_peak_ua = 1e6*i_ramp_peak
-let ivddh_por_static_ua = 1e6*i_por_static
-let por_ok = (g_por_v gt 0.9*vddh_level) and (abs(c_por_v) lt 0.05)
-print ivddh_ramp_peak_ua ivddh_por_static_ua por_ok
+meas tran g_por find v(g) at=14u
+meas tran c_por find v(c) at=14u
+meas tran vddh_por avg ivddh from=13u to=15u
+meas tran vdd_por avg ivdd from=13u to=15u
 
 * Phase 2: vdd up with the bit cleared
-meas tran g_off_v find v(g) at=30u
-meas tran c_off_v find v(c) at=30u
-meas tran i_vdd_ramp_peak max ivdd from=15u to=30u
-meas tran i_vddh_rise_peak max ivddh from=15u to=30u
-meas tran i_off_static avg ivddh from=28u to=30u
-meas tran i_off_vdd_static avg ivdd from=28u to=30u
-let ivdd_ramp_peak_ua = 1e6*i_vdd_ramp_peak
-let ivddh_vdd_ramp_peak_ua = 1e6*i_vddh_rise_peak
-let ivddh_off_static_ua = 1e6*i_off_static
-let ivdd_off_static_ua = 1e6*i_off_vdd_static
-let off_ok = (abs(g_off_v) lt 0.05) and (c_off_v gt 0.95*vdd_level)
-print ivdd_ramp_peak_ua ivddh_vdd_ramp_peak_ua ivddh_off_static_ua ivdd_off_static_ua off_ok
+meas tran g_off find v(g) at=30u
+meas tran c_off find v(c) at=30u
+meas tran vddh_off avg ivddh from=28u to=30u
+meas tran vdd_off avg ivdd from=28u to=30u
 
 * Phase 3: bit set, then cleared
-meas tran g_on_v find v(g) at=33.9u
-meas tran c_on_v find v(c) at=33.9u
-meas tran i_on_static avg ivddh from=33u to=33.9u
-meas tran i_on_vdd_static avg ivdd from=33u to=33.9u
-meas tran g_clear_v find v(g) at=36.9u
-meas tran c_clear_v find v(c) at=36.9u
-let ivddh_on_static_ua = 1e6*i_on_static
-let ivdd_on_static_ua = 1e6*i_on_vdd_static
-let toggle_ok = (g_on_v gt 0.99*vddh_level) and (abs(c_on_v) lt 0.01) and (abs(g_clear_v) lt 0.03) and (c_clear_v gt 0.99*vdd_level)
-print ivddh_on_static_ua ivdd_on_static_ua toggle_ok
+meas tran g_on find v(g) at=33.9u
+meas tran c_on find v(c) at=33.9u
+meas tran vddh_on avg ivddh from=33u to=33.9u
+meas tran vdd_on avg ivdd from=33u to=33.9u
+meas tran g_clear find v(g) at=36.9u
+meas tran c_clear find v(c) at=36.9u
+meas tran vddh_clear avg ivddh from=36u to=36.9u
+meas tran vdd_clear avg ivdd from=36u to=36.9u
 
-* Phase 4: vddh down first, then vdd
-meas tran g_down_v find v(g) at=47.9u
-meas tran c_down_v find v(c) at=47.9u
-meas tran g_final_v find v(g) at=60u
-meas tran c_final_v find v(c) at=60u
-meas tran i_down_peak max ivddh from=37u to=60u
-meas tran i_down_vdd_peak max ivdd from=37u to=60u
-let ivddh_down_peak_ua = 1e6*i_down_peak
-let ivdd_down_peak_ua = 1e6*i_down_vdd_peak
-print ivddh_down_peak_ua ivdd_down_peak_ua
+* Phase 4: vddh down first, vdd still up
+meas tran vddh_down avg ivddh from=47.2u to=47.9u
+meas tran vdd_down avg ivdd from=47.2u to=47.9u
 
-* Lowest line voltages over the whole run
-meas tran g_min_v min v(g) from=0 to=60u
-meas tran c_min_v min v(c) from=0 to=60u
+* Whole run: supply peaks and lowest line voltages
+meas tran vddh_peak max ivddh from=0 to=60u
+meas tran vdd_peak max ivdd from=0 to=60u
+meas tran g_min min v(g) from=0 to=60u
+meas tran c_min min v(c) from=0 to=60u
+
+* Refuse to print figures that rest on a measure that found nothing
+let missing = 0
+foreach measure $measures
+  if $measure < -1e29
+    echo "error: measure $measure found nothing"
+    let missing = missing + 1
+  end
+end
+
+if missing = 0
+  let por_gate_pct = 100*g_por/vddh_level
+  let por_channel_v = c_por
+  let iq_por_ua = 1e6*max(abs(vddh_por), abs(vdd_por))
+  let static_vddh = max(max(abs(vddh_off), abs(vddh_on)), max(abs(vddh_clear), abs(vddh_down)))
+  let static_vdd = max(max(abs(vdd_off), abs(vdd_on)), max(abs(vdd_clear), abs(vdd_down)))
+  let iq_static_max_ua = 1e6*max(static_vddh, static_vdd)
+  let off_gate_v = g_off
+  let off_channel_v = c_off
+  let on_gate_pct = 100*g_on/vddh_level
+  let on_channel_v = c_on
+  let clear_gate_v = g_clear
+  let clear_channel_v = c_clear
+  let ivddh_peak_ma = 1e3*vddh_peak
+  let ivdd_peak_ma = 1e3*vdd_peak
+  let line_min_v = min(g_min, c_min)
+  echo "por_gate_pct = $&por_gate_pct"
+  echo "por_channel_v = $&por_channel_v"
+  echo "iq_por_ua = $&iq_por_ua"
+  echo "iq_static_max_ua = $&iq_static_max_ua"
+  echo "off_gate_v = $&off_gate_v"
+  echo "off_channel_v = $&off_channel_v"
+  echo "on_gate_pct = $&on_gate_pct"
+  echo "on_channel_v = $&on_channel_v"
+  echo "clear_gate_v = $&clear_gate_v"
+  echo "clear_channel_v = $&clear_channel_v"
+  echo "ivddh_peak_ma = $&ivddh_peak_ma"
+  echo "ivdd_peak_ma = $&ivdd_peak_ma"
+  echo "line_min_v = $&line_min_v"
+end
 .endc
 
 .end

@@ -1,8 +1,10 @@
 Shifter drive into three banks
 
-* Supplies
+* Supplies, with a pair of its own for the shifter whose current is read
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
+vdd_low vdd_low 0 {vdd}
+vddh_low vddh_low 0 {vddh}
 
 * Bank word bit from the kit buffer, 200 ps edges at its input
 vbit bit 0 pwl(0 0 20n 0 20.2n {vdd} 520n {vdd} 520.2n 0)
@@ -13,8 +15,8 @@ xmsb d g c vdd vddh 0 shifter
 xgload g 0 gate_line r_len=6.1u
 xcload c 0 channel_line r_len=7.63u
 
-* Shifter into a 10k load, which draws the most current 10 ns after the edge
-xlow d gl cl vdd vddh 0 shifter
+* Shifter into a 10k load, the lightest, which draws the most current
+xlow d gl cl vdd_low vddh_low 0 shifter
 xglload gl 0 gate_line r_len=3.0u
 xclload cl 0 channel_line r_len=3.0u
 
@@ -59,7 +61,7 @@ xc6 n6 vss cap_cmim w=28.2u l=28.2u
 
 .control
 set num_threads=1
-save d g c gl cl gh ch vdd vddh
+save d g c gh vdd vddh xgload.n1 xcload.n1 vdd_low#branch vddh_low#branch
 
 * Halve the pull-downs of one shifter
 * A latch that still follows d with half its pull-down current has at least twice what it needs.
@@ -69,11 +71,13 @@ alter @n.xhalf.xmn5.nsg13_hv_nmos[mult] = 0.5
 let pulldown_scale = @n.xhalf.xmn4.nsg13_hv_nmos[mult]
 print pulldown_scale
 
-tran 20p 1020n 0 100p
+tran 10p 1020n 0 50p
 let vdd_level = vecmax(v(vdd))
 let vddh_level = vecmax(v(vddh))
 let half_vdd = vdd_level/2
 let half_vddh = vddh_level/2
+let ivdd_low = -i(vdd_low)
+let ivddh_low = -i(vddh_low)
 
 * Delays from d
 meas tran t_dg_on trig v(d) val=half_vdd rise=1 targ v(g) val=half_vddh rise=1
@@ -89,34 +93,16 @@ print tpd_dg_on_ns tpd_dg_off_ns tpd_dc_on_ns tpd_dc_off_ns
 * Finals at the end of each half
 meas tran t_on when v(d)=half_vdd rise=1
 meas tran t_off when v(d)=half_vdd fall=1
-let t_on_10 = t_on + 10n
-let t_off_10 = t_off + 10n
 meas tran g_on_v find v(g) at=500n
 meas tran g_off_v find v(g) at=1000n
 meas tran c_on_v find v(c) at=500n
 meas tran c_off_v find v(c) at=1000n
-meas tran gl_on_v find v(gl) at=500n
-meas tran gl_off_v find v(gl) at=1000n
-meas tran cl_on_v find v(cl) at=500n
-meas tran cl_off_v find v(cl) at=1000n
+meas tran gb_on_v find v(xgload.n1) at=500n
+meas tran gb_off_v find v(xgload.n1) at=1000n
+meas tran cb_on_v find v(xcload.n1) at=500n
+meas tran cb_off_v find v(xcload.n1) at=1000n
 
-* Line errors 10 ns after each d edge
-meas tran g_10_on find v(g) at=t_on_10
-meas tran g_10_off find v(g) at=t_off_10
-meas tran c_10_on find v(c) at=t_on_10
-meas tran c_10_off find v(c) at=t_off_10
-meas tran gl_10_on find v(gl) at=t_on_10
-meas tran gl_10_off find v(gl) at=t_off_10
-meas tran cl_10_on find v(cl) at=t_on_10
-meas tran cl_10_off find v(cl) at=t_off_10
-let g_err_pct = 100*max(abs(g_10_on-g_on_v), abs(g_10_off-g_off_v))/abs(g_on_v-g_off_v)
-let c_err_pct = 100*max(abs(c_10_on-c_on_v), abs(c_10_off-c_off_v))/abs(c_on_v-c_off_v)
-let gl_err_pct = 100*max(abs(gl_10_on-gl_on_v), abs(gl_10_off-gl_off_v))/abs(gl_on_v-gl_off_v)
-let cl_err_pct = 100*max(abs(cl_10_on-cl_on_v), abs(cl_10_off-cl_off_v))/abs(cl_on_v-cl_off_v)
-let line_err_pct = max(max(g_err_pct, c_err_pct), max(gl_err_pct, cl_err_pct))
-print g_err_pct c_err_pct gl_err_pct cl_err_pct line_err_pct
-
-* Settling time to 1% after each d edge
+* Settling time to 1% after each d edge, line and MSB bank node
 let g_band_on = 0.99*g_on_v + 0.01*g_off_v
 let g_band_off = 0.01*g_on_v + 0.99*g_off_v
 let c_band_on = 0.99*c_on_v + 0.01*c_off_v
@@ -127,7 +113,42 @@ meas tran c_1pct_on when v(c)=c_band_on cross=last from=20n to=500n
 meas tran c_1pct_off when v(c)=c_band_off cross=last from=520n to=1000n
 let g_settle_ns = 1e9*max(g_1pct_on-t_on, g_1pct_off-t_off)
 let c_settle_ns = 1e9*max(c_1pct_on-t_on, c_1pct_off-t_off)
-print g_settle_ns c_settle_ns
+let gb_band_on = 0.99*gb_on_v + 0.01*gb_off_v
+let gb_band_off = 0.01*gb_on_v + 0.99*gb_off_v
+let cb_band_on = 0.99*cb_on_v + 0.01*cb_off_v
+let cb_band_off = 0.01*cb_on_v + 0.99*cb_off_v
+meas tran gb_1pct_on when v(xgload.n1)=gb_band_on cross=last from=20n to=500n
+meas tran gb_1pct_off when v(xgload.n1)=gb_band_off cross=last from=520n to=1000n
+meas tran cb_1pct_on when v(xcload.n1)=cb_band_on cross=last from=20n to=500n
+meas tran cb_1pct_off when v(xcload.n1)=cb_band_off cross=last from=520n to=1000n
+let gate_node_settle_ns = 1e9*max(gb_1pct_on-t_on, gb_1pct_off-t_off)
+let channel_node_settle_ns = 1e9*max(cb_1pct_on-t_on, cb_1pct_off-t_off)
+print g_settle_ns c_settle_ns gate_node_settle_ns channel_node_settle_ns
+
+* Time from d until the MSB gate node of a bit that turns off is below 0.4 V
+meas tran gb_cutoff when v(xgload.n1)=0.4 fall=1 from=520n
+let gate_cutoff_ns = 1e9*(gb_cutoff - t_off)
+print gate_cutoff_ns
+
+* Supply current of the shifter into the lightest load, peak and charge for each d edge
+meas tran ivddh_on_max max ivddh_low from=19n to=500n
+meas tran ivddh_off_max max ivddh_low from=519n to=1000n
+meas tran ivdd_on_max max ivdd_low from=19n to=500n
+meas tran ivdd_off_max max ivdd_low from=519n to=1000n
+meas tran qvddh_on integ ivddh_low from=19n to=500n
+meas tran qvddh_off integ ivddh_low from=519n to=1000n
+meas tran qvdd_on integ ivdd_low from=19n to=500n
+meas tran qvdd_off integ ivdd_low from=519n to=1000n
+let ivddh_peak_on_ma = 1e3*ivddh_on_max
+let ivddh_peak_off_ma = 1e3*ivddh_off_max
+let ivdd_peak_on_ma = 1e3*ivdd_on_max
+let ivdd_peak_off_ma = 1e3*ivdd_off_max
+let qvddh_on_pc = 1e12*qvddh_on
+let qvddh_off_pc = 1e12*qvddh_off
+let qvdd_on_pc = 1e12*qvdd_on
+let qvdd_off_pc = 1e12*qvdd_off
+print ivddh_peak_on_ma ivddh_peak_off_ma ivdd_peak_on_ma ivdd_peak_off_ma
+print qvddh_on_pc qvddh_off_pc qvdd_on_pc qvdd_off_pc
 
 * Half-strength latch must still follow d
 meas tran gh_on_v find v(gh) at=500n
