@@ -1,9 +1,23 @@
 Vernier whole-circuit function with the calibration map
 .include $ROOT/spice/vernier.spice
 
-* Supplies
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
+* Supplies on the board
+vdd vdd_board 0 {vdd}
+vddh vddh_board 0 {vddh}
+
+* Package: one bond wire on each supply and two in parallel on vss, 1 nH
+* and 0.1 ohm each. The RF ports and the logic are referenced to the board,
+* so ground bounce on vss appears at rf_out.
+lbond_vdd vdd_board vdd_wire 1n
+rbond_vdd vdd_wire vdd 0.1
+lbond_vddh vddh_board vddh_wire 1n
+rbond_vddh vddh_wire vddh 0.1
+lbond_vss vss vss_wire 0.5n
+rbond_vss vss_wire 0 0.05
+
+* On-chip decoupling, kit MIM: 100 pF on vdd and 200 pF on vddh
+xdecouple_vdd vdd vss cap_cmim w=258u l=258u
+xdecouple_vddh vddh vss cap_cmim w=365u l=365u
 
 * Clock, 50 MHz, rising edges at 5 ns + k*20 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
@@ -47,28 +61,28 @@ amap [d_clk d_rst_n d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_we
 amap_out [d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7] [m0 m1 m2 m3 m4 m5 m6 m7] map_dac
 
 * Kit buffers drive the bank word to the shifters
-xbuf0 b0 m0 vdd 0 sg13g2_buf_2
-xbuf1 b1 m1 vdd 0 sg13g2_buf_2
-xbuf2 b2 m2 vdd 0 sg13g2_buf_2
-xbuf3 b3 m3 vdd 0 sg13g2_buf_2
-xbuf4 b4 m4 vdd 0 sg13g2_buf_2
-xbuf5 b5 m5 vdd 0 sg13g2_buf_2
-xbuf6 b6 m6 vdd 0 sg13g2_buf_2
-xbuf7 b7 m7 vdd 0 sg13g2_buf_2
-cwire_b0 b0 0 20f
-cwire_b1 b1 0 20f
-cwire_b2 b2 0 20f
-cwire_b3 b3 0 20f
-cwire_b4 b4 0 20f
-cwire_b5 b5 0 20f
-cwire_b6 b6 0 20f
-cwire_b7 b7 0 20f
+xbuf0 b0 m0 vdd vss sg13g2_buf_2
+xbuf1 b1 m1 vdd vss sg13g2_buf_2
+xbuf2 b2 m2 vdd vss sg13g2_buf_2
+xbuf3 b3 m3 vdd vss sg13g2_buf_2
+xbuf4 b4 m4 vdd vss sg13g2_buf_2
+xbuf5 b5 m5 vdd vss sg13g2_buf_2
+xbuf6 b6 m6 vdd vss sg13g2_buf_2
+xbuf7 b7 m7 vdd vss sg13g2_buf_2
+cwire_b0 b0 vss 20f
+cwire_b1 b1 vss 20f
+cwire_b2 b2 vss 20f
+cwire_b3 b3 vss 20f
+cwire_b4 b4 vss 20f
+cwire_b5 b5 vss 20f
+cwire_b6 b6 vss 20f
+cwire_b7 b7 vss 20f
 
 * Line between a 50 ohm source and a 50 ohm load, -10 dBm available
 vtone tone 0 dc 0 sin(0 0.2 2.1G)
 rsource tone rf_in 50
 rload rf_out 0 50
-xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh 0 vernier
+xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh vss vernier
 
 * The shifters dominate every time point and truncation error holds the step
 * near 7 ps at reltol 1e-4. A tenfold looser reltol doubles the step, and the
@@ -77,8 +91,21 @@ xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh 0 vernier
 
 .control
 set num_threads=1
-save rf_out b0 b1 b2 b3 b4 b5 b6 b7
+save rf_out b0 b1 b2 b3 b4 b5 b6 b7 vss vdd vddh vdd_board vddh_board vddh#branch
 tran 20p 720n 0 20p
 wrdata function.txt v(rf_out) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
+
+* Supply droop and ground bounce on chip over the whole run
+let vdd_droop_mv = 1000*vecmax(abs(v(vdd) - v(vdd_board)))
+let vddh_droop_mv = 1000*vecmax(abs(v(vddh) - v(vddh_board)))
+let vss_bounce_mv = 1000*vecmax(abs(v(vss)))
+print vdd_droop_mv vddh_droop_mv vss_bounce_mv
+
+* Charge and peak current from vddh for the midscale step, 63 to 64
+meas tran midscale_charge integ vddh#branch from=615n to=720n
+meas tran midscale_peak min vddh#branch from=615n to=720n
+let vddh_midscale_pc = -1e12*midscale_charge
+let vddh_midscale_peak_ma = -1e3*midscale_peak
+print vddh_midscale_pc vddh_midscale_peak_ma
 .endc
 .end

@@ -2,15 +2,16 @@ Vernier midscale settling through the shifters
 .include $ROOT/spice/vernier.spice
 
 * Bank word 0x7F, 0x80 at 100 ns, back to 0x7F at 700 ns, 200 ps edges
-* Each bit leaves through 1 kohm, about a kit buffer's output.
-vbit0 n0 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
-vbit1 n1 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
-vbit2 n2 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
-vbit3 n3 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
-vbit4 n4 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
-vbit5 n5 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
-vbit6 n6 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
-vbit7 n7 0 pwl(0 0 100n 0 100.2n {vdd} 700n {vdd} 700.2n 0)
+* Each bit leaves through 1 kohm, about a kit buffer's output. The dc value
+* of each source is its 0x80 level, which the op analysis alone reads.
+vbit0 n0 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit1 n1 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit2 n2 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit3 n3 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit4 n4 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit5 n5 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit6 n6 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
+vbit7 n7 0 dc {vdd} pwl(0 0 100n 0 100.2n {vdd} 700n {vdd} 700.2n 0)
 rbit0 n0 b0 1k
 rbit1 n1 b1 1k
 rbit2 n2 b2 1k
@@ -53,41 +54,65 @@ save xdut.xend_out.xbit4.gate_upper xdut.xend_out.xbit4.gate_lower xdut.xend_out
 save xdut.xend_out.xbit5.gate_upper xdut.xend_out.xbit5.gate_lower xdut.xend_out.xbit5.top xdut.xend_out.xbit5.mid
 save xdut.xend_out.xbit6.gate_upper xdut.xend_out.xbit6.gate_lower xdut.xend_out.xbit6.top xdut.xend_out.xbit6.mid
 save xdut.xend_out.xbit7.gate_upper xdut.xend_out.xbit7.gate_lower xdut.xend_out.xbit7.top xdut.xend_out.xbit7.mid
+
+* Static 0x80 state, for each node's own final value after the rising word
+op
+set plot_high = $curplot
+
+* Transient from the static 0x7F state
 tran 1n 1.2u 0 1n
 linearize
+set plot_tran = $curplot
 
-* Error 500 ns after each transition, share of the line's own step
+* Error 500 ns after each edge against the node's own final value, share of
+* its own step; time after the edge at which it last leaves the 1 % band;
+* static offset of each node from its line in both end states
 let worst = 0
-foreach direction 1 2
-  let before = 99 + 600*($direction - 1)
-  let after = 600 + 600*($direction - 1)
-  if $direction = 1
-    set name = up
-  else
-    set name = down
-  end
-  foreach bank end_in mid end_out
-    let bank_worst = 0
-    foreach bit 0 1 2 3 4 5 6 7
-      let gate_line = v(xdut.g{$bit})
-      let channel_line = v(xdut.c{$bit})
-      let gate_step = abs(gate_line[after] - gate_line[before])
-      let channel_step = abs(channel_line[after] - channel_line[before])
-      foreach node gate_upper gate_lower
-        let node_v = v(xdut.x{$bank}.xbit{$bit}.{$node})
-        let error = 100*abs(node_v[after] - gate_line[after])/gate_step
-        let bank_worst = (bank_worst + error + abs(bank_worst - error))/2
+let slowest = 0
+let offset = 0
+set nodes = ( gate_upper gate_lower top mid )
+set lines = ( g g c c )
+foreach bank end_in mid end_out
+  let bank_worst = 0
+  foreach bit 0 1 2 3 4 5 6 7
+    foreach index 1 2 3 4
+      set node = $nodes[$index]
+      set line = $lines[$index]
+      let node_v = v(xdut.x{$bank}.xbit{$bit}.{$node})
+      let line_v = v(xdut.{$line}{$bit})
+      let low_final = node_v[0]
+      let high_final = {$plot_high}.v(xdut.x{$bank}.xbit{$bit}.{$node})
+      let high_line = {$plot_high}.v(xdut.{$line}{$bit})
+      let step = abs(high_final - low_final)
+      let error = 100*abs(node_v - high_final)/step
+      let error_up = error[600]
+      let band = error[100,699]
+      let outside = vecmax(band gt 1)
+      let last = 0
+      if outside > 0
+        let last = vecmax((band gt 1)*vector(600))
       end
-      foreach node top mid
-        let node_v = v(xdut.x{$bank}.xbit{$bit}.{$node})
-        let error = 100*abs(node_v[after] - channel_line[after])/channel_step
-        let bank_worst = (bank_worst + error + abs(bank_worst - error))/2
+      let error = 100*abs(node_v - low_final)/step
+      let error_down = error[1200]
+      let band = error[700,1200]
+      let outside_down = vecmax(band gt 1)
+      let last_down = 0
+      if outside_down > 0
+        let last_down = vecmax((band gt 1)*vector(501))
       end
+      let node_offset = 100*(abs(low_final - line_v[0]) + abs(high_final - high_line) + abs(abs(low_final - line_v[0]) - abs(high_final - high_line)))/2/step
+      let node_worst = (error_up + error_down + abs(error_up - error_down))/2
+      let node_slowest = (last + last_down + abs(last - last_down))/2
+      let bank_worst = (bank_worst + node_worst + abs(bank_worst - node_worst))/2
+      let slowest = (slowest + node_slowest + abs(slowest - node_slowest))/2
+      let offset = (offset + node_offset + abs(offset - node_offset))/2
     end
-    echo "settle_{$name}_{$bank}_pct = $&bank_worst"
-    let worst = (worst + bank_worst + abs(worst - bank_worst))/2
   end
+  echo "settle_{$bank}_pct = $&bank_worst"
+  let worst = (worst + bank_worst + abs(worst - bank_worst))/2
 end
 echo "settle_err_pct = $&worst"
+echo "settle_time_ns = $&slowest"
+echo "settle_offset_pct = $&offset"
 .endc
 .end

@@ -41,7 +41,7 @@ if {[regexp -line {^.*(Error|error:).*$} $text line]} {
 
 # Search the table and print the steps
 cd $root
-if {[catch {exec python3 -m vernier_rf.trim $dir 2>@1} output]} {
+if {[catch {exec [file join $root build venv bin python] -m vernier_rf.trim $dir 2>@1} output]} {
     puts stderr "trim: search failed: $output"
     exit 1
 }
