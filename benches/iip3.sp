@@ -3,10 +3,10 @@ Vernier two-tone intermodulation, all-on and all-off
 .include $ROOT/benches/word_drive.spice
 .param word=0
 
-* Two tones of 0 dBm available each: 0.632 V open-circuit peak into 50 ohm
-.param tone=0.6325
-vtone1 src1 0 dc 0 sin(0 {tone} 2.09G)
-vtone2 src src1 dc 0 sin(0 {tone} 2.11G)
+* Two tones, each tone_dbm available from 50 ohm (0.632 V open-circuit peak at 0 dBm)
+.param tone_dbm=0
+vtone1 src1 0 dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} 2.09G)
+vtone2 src src1 dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} 2.11G)
 rsource src rf_in 50
 rload rf_out 0 50
 
@@ -15,9 +15,16 @@ xword b0 b1 b2 b3 b4 b5 b6 b7 0 word_drive
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
+* Hold every step at the 10 ps ceiling. The truncation-error control would
+* otherwise vary the step, and uneven sampling lays a comb on the product bins
+* far above the real products. The reduction refuses a record whose steps differ.
+.options trtol=1e6
+
 .control
 set num_threads=1
-save rf_out rf_in
+set wr_vecnames
+set wr_singlescale
+save rf_out rf_in src
 + xdut.xend_in.xbit0.top xdut.xend_in.xbit0.mid xdut.xend_in.xbit0.gate_upper xdut.xend_in.xbit0.gate_lower
 + xdut.xend_in.xbit1.top xdut.xend_in.xbit1.mid xdut.xend_in.xbit1.gate_upper xdut.xend_in.xbit1.gate_lower
 + xdut.xend_in.xbit2.top xdut.xend_in.xbit2.mid xdut.xend_in.xbit2.gate_upper xdut.xend_in.xbit2.gate_lower
@@ -37,7 +44,7 @@ foreach code 0 255
   end
   reset
   tran 10p 120n 0 10p
-  wrdata iip3_{$state}.txt v(rf_out)
+  wrdata iip3_{$state}.txt v(rf_out) v(rf_in) v(src)
 
 
   * Peak stress on the port-end bank, worst over the probed bits

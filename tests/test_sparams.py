@@ -1,11 +1,12 @@
 # S-parameter reduction tests
 
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
-from conftest import CASES, GRID_HZ, abcd_to_s, line_states, series, shunt, write_s2p
+from conftest import CASES, GRID_HZ, abcd_to_s, lag_states, line_states, series, shunt, write_s2p, write_states
 
 from vernier_rf.sparams import phase_lag_deg, reduce_states
 from vernier_rf.touchstone import read_s2p
@@ -128,3 +129,108 @@ def test_command_fails_on_garbled_state(state_dir):
     run = subprocess.run([sys.executable, "-m", "vernier_rf.sparams", str(state_dir)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "state_200.s2p" in run.stderr and "non-numeric" in run.stderr
+
+
+# Range of 50, 60 and 70 deg at 1.8, 2.1 and 2.4 GHz, straight in between
+RANGE_DEG = 50 + 20 * (GRID_HZ - 1.8e9) / 0.6e9
+SPREAD_DB = np.array([0.3, 0.4, 0.5, 0.6, 1.2, 0.9, 0.5, 0.4, 0.3, 0.3, 0.25, 0.2, 0.15])
+
+
+def known_lags(states, lead=False):
+    """Lags rising from state 0 to the last state by RANGE_DEG, or falling by it."""
+    share = np.arange(states)[:, None] / (states - 1)
+    lags = 30 + 10 * (GRID_HZ[None, :] - 1.8e9) / 0.6e9 + share * RANGE_DEG[None, :]
+    return lags[::-1] if lead else lags
+
+
+def known_losses(states, late=False, falling=False):
+    """Loss of 1 dB plus SPREAD_DB across the states, worst at 2.0 GHz or, late, at 2.2 GHz."""
+    spread = SPREAD_DB[::-1] if late else SPREAD_DB
+    share = np.arange(states)[:, None] / (states - 1)
+    losses = 1.0 + share * spread[None, :]
+    return losses[::-1] if falling else losses
+
+
+@pytest.mark.parametrize("lead", [False, True])
+def test_range_at_each_frequency(lead):
+    print("range of 50, 60, 70 deg at 1.8, 2.1, 2.4 GHz" + (", last state leading" if lead else ""))
+    s = lag_states(known_lags(5, lead), GRID_HZ)
+    figures, _ = reduce_states(s, GRID_HZ)
+    sign = -1 if lead else 1
+    assert figures["range_1g8_deg"] == pytest.approx(sign * 50.0, abs=1e-9)
+    assert figures["range_2g1_deg"] == pytest.approx(sign * 60.0, abs=1e-9)
+    assert figures["range_2g4_deg"] == pytest.approx(sign * 70.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("falling", [False, True])
+def test_loss_spread_at_worst_frequency(late, falling):
+    print(f"loss spread of 1.2 dB at {'2.2' if late else '2.0'} GHz, loss {'falling' if falling else 'rising'} with the state")
+    losses = known_losses(6, late, falling)
+    s = lag_states(known_lags(6), GRID_HZ, losses)
+    figures, table = reduce_states(s, GRID_HZ)
+    np.testing.assert_allclose(table["il_db"], losses, atol=1e-9)
+    assert figures["loss_spread_db"] == pytest.approx(1.2, abs=1e-9)
+    assert figures["il_2g4_db"] == pytest.approx(1.3 if late else 1.15, abs=1e-9)
+
+
+def test_command_prints_known_figures(tmp_path):
+    print("256 states with known range, loss and return loss, written in MHz")
+    s = lag_states(known_lags(256), GRID_HZ, known_losses(256, late=True))
+    s[77, 5, 1, 1] = 10 ** (-12.5 / 20)
+    write_states(tmp_path, GRID_HZ, s, unit="MHz")
+    run = subprocess.run([sys.executable, "-m", "vernier_rf.sparams", str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in run.stdout.splitlines())}
+    assert printed["range_1g8_deg"] == pytest.approx(50.0, abs=1e-3)
+    assert printed["range_2g1_deg"] == pytest.approx(60.0, abs=1e-3)
+    assert printed["range_2g4_deg"] == pytest.approx(70.0, abs=1e-3)
+    assert printed["il_2g4_db"] == pytest.approx(1.3, abs=1e-3)
+    assert printed["loss_spread_db"] == pytest.approx(1.2, abs=1e-3)
+    assert printed["rl_min_db"] == pytest.approx(12.5, abs=1e-3)
+
+
+def run_sparams(folder):
+    return subprocess.run([sys.executable, "-m", "vernier_rf.sparams", str(folder)], capture_output=True, text=True)
+
+
+def test_command_refuses_cut_state(state_dir):
+    print("state 64 cut after its 2.1 GHz row")
+    rows = (state_dir / "state_064.s2p").read_text().splitlines(keepends=True)
+    (state_dir / "state_064.s2p").write_text("".join(rows[:11]))
+    run = run_sparams(state_dir)
+    assert run.returncode != 0
+    assert "state_064.s2p" in run.stderr and "7 frequencies, expected 13" in run.stderr
+    assert "range_2g1_deg" not in run.stdout
+
+
+def test_command_refuses_trim_grid(state_dir):
+    print("one state from the trim run, at 2.1 GHz alone")
+    write_s2p(state_dir / "state_003.s2p", [2.1e9], line_states(np.array([2.1e9]))[3])
+    run = run_sparams(state_dir)
+    assert run.returncode != 0 and "state_003.s2p" in run.stderr and "1 frequencies, expected 13" in run.stderr
+
+
+def test_command_refuses_copied_state(state_dir):
+    print("state 200 copied over state 199")
+    shutil.copy(state_dir / "state_200.s2p", state_dir / "state_199.s2p")
+    run = run_sparams(state_dir)
+    assert run.returncode != 0
+    assert "state_200.s2p" in run.stderr and "state_199.s2p" in run.stderr and "copied" in run.stderr
+
+
+@pytest.mark.parametrize("name", ["state_256.s2p", "state_1.s2p", "state_0001.s2p", "STATE_001.s2p", "state_001.s2p~", "state_001.S2P"])
+def test_command_refuses_stray_file(state_dir, name):
+    print(f"stray {name}")
+    shutil.copy(state_dir / "state_001.s2p", state_dir / name)
+    run = run_sparams(state_dir)
+    assert run.returncode != 0 and name in run.stderr and "stray" in run.stderr
+
+
+def test_command_refuses_dead_state(state_dir):
+    print("state 255 with no transmission at 2.4 GHz")
+    s = line_states()[255].copy()
+    s[12, 1, 0] = 0
+    write_s2p(state_dir / "state_255.s2p", GRID_HZ, s)
+    run = run_sparams(state_dir)
+    assert run.returncode != 0 and "state_255.s2p" in run.stderr and "no transmission" in run.stderr

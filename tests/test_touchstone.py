@@ -79,3 +79,41 @@ def test_missing_and_empty_files_fail(tmp_path):
     (tmp_path / "empty.s2p").write_text("")
     with pytest.raises(TouchstoneError, match="empty"):
         read_s2p(tmp_path / "empty.s2p")
+
+
+@pytest.mark.parametrize("unit, scale", [("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3), ("Hz", 1.0)])
+def test_reads_every_frequency_unit(tmp_path, unit, scale):
+    print(f"pi section written in {unit}")
+    lines = lines_of("pi45.s2p")
+    rows = []
+    for line in lines:
+        if line.startswith("#"):
+            rows.append(f"# {unit} S RI R 50\n")
+        elif line.startswith("!") or not line.strip():
+            rows.append(line)
+        else:
+            fields = line.split()
+            rows.append(" ".join([f"{float(fields[0]) / scale:.9g}", *fields[1:]]) + "\n")
+    path = tmp_path / f"pi45_{unit}.s2p"
+    path.write_text("".join(rows))
+    network = read_s2p(path, GRID_HZ)
+    np.testing.assert_allclose(network.f, GRID_HZ, rtol=1e-12)
+    np.testing.assert_array_equal(network.s, read_s2p(CASES / "pi45.s2p", GRID_HZ).s)
+
+
+@pytest.mark.parametrize("unit", ["MHz", "kHz"])
+def test_wrong_unit_fails_on_grid(tmp_path, unit):
+    print(f"GHz figures under a {unit} option line")
+    path = tmp_path / "mislabelled.s2p"
+    path.write_text(f"# {unit} S RI R 50\n 2.1 0 0 0.7071 -0.7071 0.7071 -0.7071 0 0\n")
+    with pytest.raises(TouchstoneError, match="grid has 2.1e\\+09 Hz"):
+        read_s2p(path, [2.1e9])
+
+
+def test_reads_ngspice_file_on_trim_grid():
+    print("ngspice file at 2.1 GHz alone")
+    network = read_s2p(CASES / "pi45_2g1.s2p", [2.1e9])
+    assert network.s.shape == (1, 2, 2)
+    assert -np.degrees(np.angle(network.s[0, 1, 0])) == pytest.approx(45.0, abs=1e-4)
+    with pytest.raises(TouchstoneError, match="1 frequencies, expected 13"):
+        read_s2p(CASES / "pi45_2g1.s2p", GRID_HZ)

@@ -24,6 +24,11 @@ MID_FARAD = (0.95e-12, 2.93e-12)
 Z0 = 50.0
 
 
+# Least share of a settled window's power in the tone, and least amplitude during a transition
+TONE_SHARE = 0.5
+DROPOUT = 0.1
+
+
 class FunctionError(ValueError):
     """The function run's record is missing, short or inconsistent."""
 
@@ -77,12 +82,30 @@ def lag_between(reference, phasor):
     return -np.degrees(np.angle(phasor * np.conj(reference)))
 
 
+def mean_square(time, signal, start, stop):
+    """Mean square of the straight-line joined samples over a window."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    h = np.diff(t)
+    return float(np.sum(h * (v[:-1] ** 2 + v[:-1] * v[1:] + v[1:] ** 2) / 3) / (stop - start))
+
+
 def segment_phasors(time, output):
     """Settled phasor of each segment, over the last WINDOW of its dwell."""
     phasors = []
     for index in range(len(SEGMENTS)):
         stop = (index + 1) * DWELL
-        phasors.append(lock_in(time, output, stop - WINDOW, stop))
+        phasor = lock_in(time, output, stop - WINDOW, stop)
+
+        # Refuse a window without the tone, whose phase would read as zero
+        power = mean_square(time, output, stop - WINDOW, stop)
+        if not power > 0 or abs(phasor) ** 2 / 2 < TONE_SHARE * power:
+            raise FunctionError(
+                f"no {FREQUENCY / 1e9:g} GHz tone in rf_out from {(stop - WINDOW) * 1e9:g} to {stop * 1e9:g} ns "
+                f"(tone {abs(phasor):.3g} V peak, record {np.sqrt(power):.3g} V rms)"
+            )
+        phasors.append(phasor)
     return phasors
 
 
@@ -101,10 +124,14 @@ def excursion_deg(time, output, start, before, after):
     cycle = 1 / FREQUENCY
     low = min(0.0, lag_between(before, after))
     high = max(0.0, lag_between(before, after))
+    least = DROPOUT * min(abs(before), abs(after))
     worst = 0.0
     for offset in np.arange(0, DWELL - WINDOW, cycle):
         window_start = start + offset
-        lag = lag_between(before, lock_in(time, output, window_start, window_start + 2 * cycle))
+        phasor = lock_in(time, output, window_start, window_start + 2 * cycle)
+        if not abs(phasor) >= least:
+            raise FunctionError(f"the tone drops to {abs(phasor):.3g} V peak at {window_start * 1e9:.2f} ns")
+        lag = lag_between(before, phasor)
         worst = max(worst, lag - high, low - lag)
     return worst
 
@@ -126,15 +153,14 @@ def reduce(time, output, lines, vdd):
         figures.append((f"bank_word_phase{phase}", word))
 
     # Compare the middle words with the line's expected shape
-    worst_share = 0.0
+    errors = []
     for index, phase in enumerate(SEGMENTS):
         if phase in (0, 127):
             continue
-        share = lags[index] / span
-        error = 100 * abs(share - expected_share(phase))
+        share = lags[index] / span if span != 0 else np.nan
+        errors.append(100 * abs(share - expected_share(phase)))
         figures.append((f"share_phase{phase}_pct", 100 * share))
-        worst_share = max(worst_share, error)
-    figures.append(("word_err_pct", worst_share))
+    figures.append(("word_err_pct", float(np.max(errors))))
 
     # Record the excursion of every transition
     for index in range(1, len(SEGMENTS)):
@@ -142,6 +168,11 @@ def reduce(time, output, lines, vdd):
         after = phasors[index]
         name = f"excursion_{SEGMENTS[index - 1]}_to_{SEGMENTS[index]}_deg"
         figures.append((name, excursion_deg(time, output, index * DWELL, before, after)))
+
+    # Refuse a figure that is not a number, which max() and min() would drop
+    bad = [name for name, value in figures if not np.isfinite(value)]
+    if bad:
+        raise FunctionError(f"{', '.join(bad)} not finite")
     return figures
 
 

@@ -10,20 +10,51 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from .sparams import GRID_HZ
+from .states import STATES
 from .trim import largest_step, lags_at, linear_map, search_table
 
 MARKED_HZ = (1.8e9, 2.1e9, 2.4e9)
+COLUMNS = ("state", "freq_hz", "lag_deg", "il_db", "rl_in_db", "rl_out_db")
 
 
-def read_summary(path):
-    """Columns of sparams_summary.csv, as arrays shaped (state, frequency)."""
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise ValueError(f"{path}: no rows")
-    states = max(int(row["state"]) for row in rows) + 1
-    columns = {key: np.array([float(row[key]) for row in rows]).reshape(states, -1) for key in rows[0] if key != "state"}
-    return columns
+def read_summary(path, frequencies=GRID_HZ, states=STATES):
+    """Columns of sparams_summary.csv, as arrays shaped (state, frequency).
+
+    Every state must come in order on exactly the sweep's grid.
+    """
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    if not rows or tuple(rows[0]) != COLUMNS:
+        raise ValueError(f"{path}: header is not {','.join(COLUMNS)}")
+    rows = rows[1:]
+    points = len(frequencies)
+    if len(rows) != states * points:
+        raise ValueError(f"{path}: {len(rows)} rows, expected {states} states of {points} frequencies")
+
+    # Check every row against its state and grid point
+    values = np.empty((len(rows), len(COLUMNS)))
+    for index, row in enumerate(rows):
+        line = index + 2
+        if len(row) != len(COLUMNS):
+            raise ValueError(f"{path}:{line}: {len(row)} fields, expected {len(COLUMNS)}")
+        try:
+            values[index] = [float(field) for field in row]
+        except ValueError:
+            raise ValueError(f"{path}:{line}: non-numeric field") from None
+        if not np.all(np.isfinite(values[index])):
+            raise ValueError(f"{path}:{line}: non-finite field")
+        state, point = divmod(index, points)
+        if values[index, 0] != state:
+            raise ValueError(f"{path}:{line}: state {row[0]}, expected {state}")
+        if abs(values[index, 1] - frequencies[point]) > 1e-6 * frequencies[point]:
+            raise ValueError(f"{path}:{line}: {row[1]} Hz where the grid has {frequencies[point]:.0f} Hz")
+
+    table = values.reshape(states, points, len(COLUMNS))
+    return {key: table[:, :, column] for column, key in enumerate(COLUMNS) if key != "state"}
 
 
 def plot_sweep(summary, folder):
@@ -70,11 +101,17 @@ def main(argv=None):
         print("usage: python3 -m vernier_rf.plots SPARAMS_DIR TRIM_DIR OUT_DIR", file=sys.stderr)
         return 2
     sweep, trim, out = (Path(arg) for arg in argv)
+    try:
+        print(f"reading the sweep in {sweep}", file=sys.stderr)
+        summary = read_summary(sweep / "sparams_summary.csv")
+        print(f"reading the trim states in {trim}", file=sys.stderr)
+        lags = lags_at(trim)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     out.mkdir(parents=True, exist_ok=True)
-    print(f"plotting the sweep in {sweep}", file=sys.stderr)
-    plot_sweep(read_summary(sweep / "sparams_summary.csv"), out)
-    print(f"plotting the trim steps in {trim}", file=sys.stderr)
-    plot_steps(lags_at(trim), out)
+    plot_sweep(summary, out)
+    plot_steps(lags, out)
     print(f"wrote {out}/phase_loss.png and {out}/steps.png", file=sys.stderr)
     return 0
 

@@ -7,24 +7,22 @@ from pathlib import Path
 import numpy as np
 
 from .inputs import run_folder
-from .touchstone import TouchstoneError, read_s2p
+from .states import STATES, read_states
+from .touchstone import TouchstoneError
 
-STATES = 256
 GRID_HZ = np.linspace(1.8e9, 2.4e9, 13)
-
-
-def state_path(directory, state):
-    return Path(directory) / f"state_{state:03d}.s2p"
 
 
 def load_states(directory, frequencies=GRID_HZ, states=STATES):
     """Return S of every bank state as an array (state, frequency, 2, 2)."""
-    missing = [state for state in range(states) if not state_path(directory, state).is_file()]
-    if missing:
-        shown = ", ".join(state_path(directory, state).name for state in missing[:4])
-        more = f" and {len(missing) - 4} more" if len(missing) > 4 else ""
-        raise TouchstoneError(directory, f"missing {shown}{more}")
-    return np.stack([read_s2p(state_path(directory, state), frequencies).s for state in range(states)])
+    return read_states(directory, frequencies, states)
+
+
+def check_finite(figures):
+    """Refuse to print a figure that is not a finite number."""
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"{', '.join(bad)} not finite ({', '.join(str(figures[name]) for name in bad)})")
 
 
 def phase_lag_deg(s21):
@@ -89,6 +87,7 @@ def main(argv=None):
         print(f"reading {STATES} states from {directory}", file=sys.stderr)
         s = load_states(directory)
         figures, table = reduce_states(s, GRID_HZ)
+        check_finite(figures)
     except (TouchstoneError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -6,11 +6,13 @@ from pathlib import Path
 import numpy as np
 
 from .inputs import run_folder
-from .sparams import STATES, phase_lag_deg
-from .touchstone import TouchstoneError, read_s2p
+from .sparams import check_finite, phase_lag_deg
+from .states import STATES, read_states
+from .touchstone import TouchstoneError
 
 ENTRIES = 128
 TRIM_HZ = 2.1e9
+TRIM_GRID_HZ = np.array([TRIM_HZ])
 
 
 def linear_map(entries=ENTRIES):
@@ -94,17 +96,14 @@ def search_table(lags, entries=ENTRIES):
     return table, largest_step(lags[table])
 
 
-def lags_at(directory, frequency=TRIM_HZ, states=STATES):
-    """Phase lag of every bank state at one frequency, from the state files."""
-    lags = []
-    for state in range(states):
-        path = Path(directory) / f"state_{state:03d}.s2p"
-        network = read_s2p(path)
-        index = int(np.argmin(np.abs(network.f - frequency)))
-        if abs(network.f[index] - frequency) > 1.0:
-            raise TouchstoneError(path, f"no point at {frequency / 1e9:g} GHz")
-        lags.append(phase_lag_deg(network.s[:, 1, 0])[index])
-    return np.array(lags)
+def lags_at(directory, frequencies=TRIM_GRID_HZ, frequency=TRIM_HZ, states=STATES):
+    """Phase lag of every bank state at one frequency, from state files on exactly the given grid."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    index = int(np.argmin(np.abs(frequencies - frequency)))
+    if abs(frequencies[index] - frequency) > 1.0:
+        raise ValueError(f"the grid has no point at {frequency / 1e9:g} GHz")
+    s = read_states(directory, frequencies, states)
+    return phase_lag_deg(s[:, :, 1, 0])[:, index]
 
 
 def write_hex(path, table):
@@ -116,18 +115,20 @@ def main(argv=None):
     try:
         directory = run_folder(argv)
         print(f"reading {STATES} states at {TRIM_HZ / 1e9:g} GHz from {directory}", file=sys.stderr)
-        missing = [state for state in range(STATES) if not (Path(directory) / f"state_{state:03d}.s2p").is_file()]
-        if missing:
-            raise TouchstoneError(directory, f"missing {len(missing)} state files, first state_{missing[0]:03d}.s2p")
         lags = lags_at(directory)
         table, step_max = search_table(lags)
+        figures = {
+            "step_max_deg": step_max,
+            "step_max_linear_deg": largest_step(lags[linear_map()]),
+            "range_2g1_deg": lags[-1] - lags[0],
+        }
+        check_finite(figures)
     except (TouchstoneError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"step_max_deg = {step_max:.4f}")
-    print(f"step_max_linear_deg = {largest_step(lags[linear_map()]):.4f}")
-    print(f"range_2g1_deg = {lags[-1] - lags[0]:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     hex_path = Path(directory) / "trim_table.hex"
     write_hex(hex_path, table)
     print(f"wrote {hex_path}", file=sys.stderr)
