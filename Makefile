@@ -12,17 +12,23 @@ SIM := signoff sim $(CONFIG)
 LEAVES := shifter bank_end bank_mid
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RECORDS := build/records
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all install netlists cosim bits shifter powerseq characterise test signoff clean
+.PHONY: all install netlists cosim extracted bits shifter powerseq crossings iip3slope onset quiescent characterise test signoff clean
 
-all: netlists cosim
+all: netlists cosim layout extracted
 
 # Install the packages that the build and the benches use
+# The Python packages go into a virtual environment, because a system Python
+# that is externally managed refuses pip installs.
 install:
-	if ! command -v tclsh >/dev/null || ! command -v make >/dev/null; then \
-		apt-get update -q && apt-get install -y -q --no-install-recommends tcl make; \
+	if ! command -v tclsh >/dev/null || ! command -v make >/dev/null \
+			|| ! python3 -c 'import ensurepip' 2>/dev/null; then \
+		apt-get update -q && apt-get install -y -q --no-install-recommends tcl make python3-venv; \
 	fi
-	python3 -m pip install -q numpy scikit-rf matplotlib pytest
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q numpy scikit-rf matplotlib pytest klayout
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
@@ -39,11 +45,22 @@ build/cosim/vernier_map.vvp: rtl/vernier_map.sv benches/map_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ benches/map_cosim.sv rtl/vernier_map.sv
 
+# Extract each drawn bank, then merge its parallel fingers for the vernier's runs
+EXTRACTED := build/extracted
+extracted: $(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
+.PRECIOUS: $(EXTRACTED)/%.spice
+
+$(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+$(EXTRACTED)/%.compact.spice: $(EXTRACTED)/%.spice layout/compact.tcl
+	tclsh layout/compact.tcl $< $@
+
 # Bit bench at typ and the two corners that bound Q and Con/Coff
 bits: netlists
 	@mkdir -p $(RECORDS)
 	for corner in typ slow_hot fast_cold; do \
-		$(SIM) bit --corner $$corner | tee $(RECORDS)/bit_$$corner.txt || exit 1; \
+		$(SIM) bit --corner $$corner > $(RECORDS)/bit_$$corner.txt || exit 1; cat $(RECORDS)/bit_$$corner.txt; \
 		cp build/signoff/vernier.sim.bit/spec/bit/$$corner/run.log $(RECORDS)/bit_$$corner.log; \
 	done
 
@@ -51,14 +68,54 @@ bits: netlists
 shifter: build/xschem/shifter.spice
 	@mkdir -p $(RECORDS)
 	for corner in typ slow_hot slow_cold fast_cold; do \
-		$(SIM) shifter_drive --corner $$corner | tee $(RECORDS)/shifter_$$corner.txt || exit 1; \
+		$(SIM) shifter_drive --corner $$corner > $(RECORDS)/shifter_$$corner.txt || exit 1; cat $(RECORDS)/shifter_$$corner.txt; \
 	done
 
-# Supply sequencing of the shifters at the cold corners
+# Supply sequencing of the shifters at every corner
 powerseq: build/xschem/shifter.spice
 	@mkdir -p $(RECORDS)
-	for corner in slow_cold fast_cold; do \
-		$(SIM) powerseq --corner $$corner | tee $(RECORDS)/powerseq_$$corner.txt || exit 1; \
+	for corner in typ slow_hot slow_cold fast_cold; do \
+		$(SIM) powerseq --corner $$corner > $(RECORDS)/powerseq_$$corner.txt || exit 1; cat $(RECORDS)/powerseq_$$corner.txt; \
+	done
+
+# Quiescent current at every corner, for the datasheet
+quiescent: all
+	@mkdir -p $(RECORDS)
+	for corner in typ slow_hot slow_cold fast_cold; do \
+		$(SIM) quiescent --corner $$corner > $(RECORDS)/quiescent_$$corner.txt || exit 1; cat $(RECORDS)/quiescent_$$corner.txt; \
+	done
+
+# Shortest benches at the crossings that the supply and temperature ranges
+# allow, one record a bench and crossing (run with make -j4 crossings)
+CROSSINGS := slow_cold ff_bcs_hot_low ff_wcs_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES := bit shifter_drive powerseq sparams settle quiescent
+CROSSING_RECORDS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=$(RECORDS)/crossings/%.$(corner).txt))
+crossings: $(CROSSING_RECORDS)
+
+# A record is kept when a row misses or is not measured, and the target then fails.
+$(RECORDS)/crossings/%.txt: $(NETLISTS) build/cosim/vernier_map.vvp crossings/crossings.toml
+	@mkdir -p $(@D)
+	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out build/crossings/$* > $@ 2>&1 || { tail -5 $@; echo "$*: incomplete" >> $@; exit 1; }
+
+# Third-order slope of both end states at -10 and 0 dBm per tone, typical corner
+iip3slope: all
+	@mkdir -p $(RECORDS)
+	$(SIM) iip3 --corner typ --at tone_dbm=-10,0 -j 2 --out build/iip3_slope
+	$(PYTHON) -m vernier_rf.iip3_slope build/iip3_slope/spec/iip3/typ_tone_dbm_-10.0 \
+		build/iip3_slope/spec/iip3/typ_tone_dbm_0.0 > $(RECORDS)/iip3_slope_typ.txt
+	cat $(RECORDS)/iip3_slope_typ.txt
+
+# Drive per tone at which a switch junction starts to conduct, every corner
+ONSET_LEVELS := 2,4,6,8
+onset: all
+	@mkdir -p $(RECORDS) build/onset
+	for corner in typ slow_hot slow_cold fast_cold; do \
+		$(SIM) iip3 --corner $$corner --at tone_dbm=$(ONSET_LEVELS) -j 2 --out build/onset/$$corner \
+			> build/onset/$$corner.log || exit 1; \
+		$(PYTHON) -m vernier_rf.onset build/onset/$$corner/spec/iip3/$${corner}_tone_dbm_* \
+			> $(RECORDS)/onset_$$corner.txt || exit 1; \
+		cat $(RECORDS)/onset_$$corner.txt; \
 	done
 
 # Characterise at the typical corner, with timings and the datasheet plots
@@ -67,15 +124,16 @@ characterise: all
 	@mkdir -p $(RECORDS)
 	for bench in $(TYPICAL_BENCHES); do \
 		start=$$(date +%s); \
-		$(SIM) $$bench --corner typ | tee $(RECORDS)/$${bench}_typ.txt || exit 1; \
+		$(SIM) $$bench --corner typ > $(RECORDS)/$${bench}_typ.txt || exit 1; \
+		cat $(RECORDS)/$${bench}_typ.txt; \
 		echo "$$bench typ: $$(( $$(date +%s) - start )) s wall" | tee -a $(RECORDS)/timing_typ.txt; \
 	done
-	python3 -m vernier_rf.plots build/signoff/vernier.sim.sparams/spec/sparams/typ \
+	$(PYTHON) -m vernier_rf.plots build/signoff/vernier.sim.sparams/spec/sparams/typ \
 		build/signoff/vernier.sim.trim/spec/trim/typ doc/plots
 	cat $(RECORDS)/*_typ.txt
 
 test:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off run on each configuration
 signoff: all
@@ -86,3 +144,28 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# layout
+LAYOUT := build/layout
+BANKS := bank_end bank_mid
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout_plots
+
+# Draw both banks, then mend the rhigh layers that Magic leaves out
+layout: $(BANKS:%=$(LAYOUT)/%.gds)
+
+$(BANKS:%=$(LAYOUT)/%.raw.gds) &: layout/banks.tcl xschem/bank_end.sch xschem/bank_mid.sch
+	@mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/banks.tcl </dev/null > $(LAYOUT)/magic.log 2>&1 \
+		|| { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	@grep '^banks:' $(LAYOUT)/magic.log
+
+$(LAYOUT)/%.gds: $(LAYOUT)/%.raw.gds layout/mend.py
+	$(PYTHON) layout/mend.py $< $@
+
+# Render each bank for the documents
+layout_plots: layout
+	for bank in $(BANKS); do \
+		$(PYTHON) layout/plot.py $(LAYOUT)/$$bank.gds doc/plots/$$bank.png || exit 1; \
+	done

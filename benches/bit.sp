@@ -59,16 +59,16 @@ set plot_off = $curplot
 foreach bank end mid
   let y_{$bank} = (v(drv_{$bank})-v(rf_{$bank}))/50/v(rf_{$bank})
   foreach k 0 1 2 3 4 5 6 7
-    let h_{$bank}_{$k} = v(x{$bank}.xbit{$k}.top)/v(rf_{$bank})
+    let h_{$bank}_{$k} = v(x{$bank}.xbit{$k}_top)/v(rf_{$bank})
   end
   let c = imag(y_{$bank})/(2*pi*2.1e9)*1e15
   let q = imag(y_{$bank})/real(y_{$bank})
   let top_swing = 0
   let upper_vgs = 0
   foreach k 0 1 2 3 4 5 6 7
-    let a = abs(v(x{$bank}.xbit{$k}.top)/v(rf_{$bank}))*100
+    let a = abs(v(x{$bank}.xbit{$k}_top)/v(rf_{$bank}))*100
     let top_swing = (a+top_swing+abs(a-top_swing))/2
-    let a = abs((v(x{$bank}.xbit{$k}.gate_upper)-v(x{$bank}.xbit{$k}.mid))/v(rf_{$bank}))*100
+    let a = abs((v(x{$bank}.xbit{$k}_gate_upper)-v(x{$bank}.xbit{$k}_mid))/v(rf_{$bank}))*100
     let upper_vgs = (a+upper_vgs+abs(a-upper_vgs))/2
   end
   echo "{$bank}_off_top_swing_pct = $&top_swing"
@@ -87,7 +87,7 @@ set plot_on = $curplot
 foreach bank end mid
   let y_{$bank} = (v(drv_{$bank})-v(rf_{$bank}))/50/v(rf_{$bank})
   foreach k 0 1 2 3 4 5 6 7
-    let h_{$bank}_{$k} = v(x{$bank}.xbit{$k}.top)/v(rf_{$bank})
+    let h_{$bank}_{$k} = v(x{$bank}.xbit{$k}_top)/v(rf_{$bank})
   end
   let c = imag(y_{$bank})/(2*pi*2.1e9)*1e15
   let q = imag(y_{$bank})/real(y_{$bank})
@@ -146,8 +146,8 @@ foreach state 0 1
   set plot_gate_{$state} = $curplot
   foreach bank end mid
     foreach k 0 1 2 3 4 5 6 7
-      let hu = v(x{$bank}.xbit{$k}.gate_upper)/v(g{$k})
-      let hl = v(x{$bank}.xbit{$k}.gate_lower)/v(g{$k})
+      let hu = v(x{$bank}.xbit{$k}_gate_upper)/v(g{$k})
+      let hl = v(x{$bank}.xbit{$k}_gate_lower)/v(g{$k})
       let tu = -imag(hu)/real(hu)/(2*pi*1e6)*1e9
       let tl = -imag(hl)/real(hl)/(2*pi*1e6)*1e9
       let t_{$bank}_{$k} = (tu+tl+abs(tu-tl))/2
@@ -161,8 +161,8 @@ foreach state 0 1
   set plot_channel_{$state} = $curplot
   foreach bank end mid
     foreach k 0 1 2 3 4 5 6 7
-      let hu = v(x{$bank}.xbit{$k}.top)/v(c{$k})
-      let hl = v(x{$bank}.xbit{$k}.mid)/v(c{$k})
+      let hu = v(x{$bank}.xbit{$k}_top)/v(c{$k})
+      let hl = v(x{$bank}.xbit{$k}_mid)/v(c{$k})
       let tu = -imag(hu)/real(hu)/(2*pi*1e6)*1e9
       let tl = -imag(hl)/real(hl)/(2*pi*1e6)*1e9
       let t_{$bank}_{$k} = (tu+tl+abs(tu-tl))/2

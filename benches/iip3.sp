@@ -25,14 +25,14 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save rf_out rf_in src
-+ xdut.xend_in.xbit0.top xdut.xend_in.xbit0.mid xdut.xend_in.xbit0.gate_upper xdut.xend_in.xbit0.gate_lower
-+ xdut.xend_in.xbit1.top xdut.xend_in.xbit1.mid xdut.xend_in.xbit1.gate_upper xdut.xend_in.xbit1.gate_lower
-+ xdut.xend_in.xbit2.top xdut.xend_in.xbit2.mid xdut.xend_in.xbit2.gate_upper xdut.xend_in.xbit2.gate_lower
-+ xdut.xend_in.xbit3.top xdut.xend_in.xbit3.mid xdut.xend_in.xbit3.gate_upper xdut.xend_in.xbit3.gate_lower
-+ xdut.xend_in.xbit4.top xdut.xend_in.xbit4.mid xdut.xend_in.xbit4.gate_upper xdut.xend_in.xbit4.gate_lower
-+ xdut.xend_in.xbit5.top xdut.xend_in.xbit5.mid xdut.xend_in.xbit5.gate_upper xdut.xend_in.xbit5.gate_lower
-+ xdut.xend_in.xbit6.top xdut.xend_in.xbit6.mid xdut.xend_in.xbit6.gate_upper xdut.xend_in.xbit6.gate_lower
-+ xdut.xend_in.xbit7.top xdut.xend_in.xbit7.mid xdut.xend_in.xbit7.gate_upper xdut.xend_in.xbit7.gate_lower
++ xdut.xend_in.xbit0_top xdut.xend_in.xbit0_mid xdut.xend_in.xbit0_gate_upper xdut.xend_in.xbit0_gate_lower
++ xdut.xend_in.xbit1_top xdut.xend_in.xbit1_mid xdut.xend_in.xbit1_gate_upper xdut.xend_in.xbit1_gate_lower
++ xdut.xend_in.xbit2_top xdut.xend_in.xbit2_mid xdut.xend_in.xbit2_gate_upper xdut.xend_in.xbit2_gate_lower
++ xdut.xend_in.xbit3_top xdut.xend_in.xbit3_mid xdut.xend_in.xbit3_gate_upper xdut.xend_in.xbit3_gate_lower
++ xdut.xend_in.xbit4_top xdut.xend_in.xbit4_mid xdut.xend_in.xbit4_gate_upper xdut.xend_in.xbit4_gate_lower
++ xdut.xend_in.xbit5_top xdut.xend_in.xbit5_mid xdut.xend_in.xbit5_gate_upper xdut.xend_in.xbit5_gate_lower
++ xdut.xend_in.xbit6_top xdut.xend_in.xbit6_mid xdut.xend_in.xbit6_gate_upper xdut.xend_in.xbit6_gate_lower
++ xdut.xend_in.xbit7_top xdut.xend_in.xbit7_mid xdut.xend_in.xbit7_gate_upper xdut.xend_in.xbit7_gate_lower
 
 * Run both end states
 foreach code 0 255
@@ -53,9 +53,9 @@ foreach code 0 255
   let vgs_upper = 0
   let junction = 10
   foreach bit 0 1 2 3 4 5 6 7
-    let top = v(xdut.xend_in.xbit{$bit}.top)
-    let mid = v(xdut.xend_in.xbit{$bit}.mid)
-    let gu = v(xdut.xend_in.xbit{$bit}.gate_upper)
+    let top = v(xdut.xend_in.xbit{$bit}_top)
+    let mid = v(xdut.xend_in.xbit{$bit}_mid)
+    let gu = v(xdut.xend_in.xbit{$bit}_gate_upper)
     let peak = vecmax(abs(top - mid))
     let vds_upper = (vds_upper + peak + abs(vds_upper - peak))/2
     let peak = vecmax(abs(mid))

@@ -30,30 +30,30 @@ rport_out rf_out 0 50
 .control
 set num_threads=1
 save xdut.g0 xdut.c0 xdut.g1 xdut.c1 xdut.g2 xdut.c2 xdut.g3 xdut.c3 xdut.g4 xdut.c4 xdut.g5 xdut.c5 xdut.g6 xdut.c6 xdut.g7 xdut.c7
-save xdut.xend_in.xbit0.gate_upper xdut.xend_in.xbit0.gate_lower xdut.xend_in.xbit0.top xdut.xend_in.xbit0.mid
-save xdut.xend_in.xbit1.gate_upper xdut.xend_in.xbit1.gate_lower xdut.xend_in.xbit1.top xdut.xend_in.xbit1.mid
-save xdut.xend_in.xbit2.gate_upper xdut.xend_in.xbit2.gate_lower xdut.xend_in.xbit2.top xdut.xend_in.xbit2.mid
-save xdut.xend_in.xbit3.gate_upper xdut.xend_in.xbit3.gate_lower xdut.xend_in.xbit3.top xdut.xend_in.xbit3.mid
-save xdut.xend_in.xbit4.gate_upper xdut.xend_in.xbit4.gate_lower xdut.xend_in.xbit4.top xdut.xend_in.xbit4.mid
-save xdut.xend_in.xbit5.gate_upper xdut.xend_in.xbit5.gate_lower xdut.xend_in.xbit5.top xdut.xend_in.xbit5.mid
-save xdut.xend_in.xbit6.gate_upper xdut.xend_in.xbit6.gate_lower xdut.xend_in.xbit6.top xdut.xend_in.xbit6.mid
-save xdut.xend_in.xbit7.gate_upper xdut.xend_in.xbit7.gate_lower xdut.xend_in.xbit7.top xdut.xend_in.xbit7.mid
-save xdut.xmid.xbit0.gate_upper xdut.xmid.xbit0.gate_lower xdut.xmid.xbit0.top xdut.xmid.xbit0.mid
-save xdut.xmid.xbit1.gate_upper xdut.xmid.xbit1.gate_lower xdut.xmid.xbit1.top xdut.xmid.xbit1.mid
-save xdut.xmid.xbit2.gate_upper xdut.xmid.xbit2.gate_lower xdut.xmid.xbit2.top xdut.xmid.xbit2.mid
-save xdut.xmid.xbit3.gate_upper xdut.xmid.xbit3.gate_lower xdut.xmid.xbit3.top xdut.xmid.xbit3.mid
-save xdut.xmid.xbit4.gate_upper xdut.xmid.xbit4.gate_lower xdut.xmid.xbit4.top xdut.xmid.xbit4.mid
-save xdut.xmid.xbit5.gate_upper xdut.xmid.xbit5.gate_lower xdut.xmid.xbit5.top xdut.xmid.xbit5.mid
-save xdut.xmid.xbit6.gate_upper xdut.xmid.xbit6.gate_lower xdut.xmid.xbit6.top xdut.xmid.xbit6.mid
-save xdut.xmid.xbit7.gate_upper xdut.xmid.xbit7.gate_lower xdut.xmid.xbit7.top xdut.xmid.xbit7.mid
-save xdut.xend_out.xbit0.gate_upper xdut.xend_out.xbit0.gate_lower xdut.xend_out.xbit0.top xdut.xend_out.xbit0.mid
-save xdut.xend_out.xbit1.gate_upper xdut.xend_out.xbit1.gate_lower xdut.xend_out.xbit1.top xdut.xend_out.xbit1.mid
-save xdut.xend_out.xbit2.gate_upper xdut.xend_out.xbit2.gate_lower xdut.xend_out.xbit2.top xdut.xend_out.xbit2.mid
-save xdut.xend_out.xbit3.gate_upper xdut.xend_out.xbit3.gate_lower xdut.xend_out.xbit3.top xdut.xend_out.xbit3.mid
-save xdut.xend_out.xbit4.gate_upper xdut.xend_out.xbit4.gate_lower xdut.xend_out.xbit4.top xdut.xend_out.xbit4.mid
-save xdut.xend_out.xbit5.gate_upper xdut.xend_out.xbit5.gate_lower xdut.xend_out.xbit5.top xdut.xend_out.xbit5.mid
-save xdut.xend_out.xbit6.gate_upper xdut.xend_out.xbit6.gate_lower xdut.xend_out.xbit6.top xdut.xend_out.xbit6.mid
-save xdut.xend_out.xbit7.gate_upper xdut.xend_out.xbit7.gate_lower xdut.xend_out.xbit7.top xdut.xend_out.xbit7.mid
+save xdut.xend_in.xbit0_gate_upper xdut.xend_in.xbit0_gate_lower xdut.xend_in.xbit0_top xdut.xend_in.xbit0_mid
+save xdut.xend_in.xbit1_gate_upper xdut.xend_in.xbit1_gate_lower xdut.xend_in.xbit1_top xdut.xend_in.xbit1_mid
+save xdut.xend_in.xbit2_gate_upper xdut.xend_in.xbit2_gate_lower xdut.xend_in.xbit2_top xdut.xend_in.xbit2_mid
+save xdut.xend_in.xbit3_gate_upper xdut.xend_in.xbit3_gate_lower xdut.xend_in.xbit3_top xdut.xend_in.xbit3_mid
+save xdut.xend_in.xbit4_gate_upper xdut.xend_in.xbit4_gate_lower xdut.xend_in.xbit4_top xdut.xend_in.xbit4_mid
+save xdut.xend_in.xbit5_gate_upper xdut.xend_in.xbit5_gate_lower xdut.xend_in.xbit5_top xdut.xend_in.xbit5_mid
+save xdut.xend_in.xbit6_gate_upper xdut.xend_in.xbit6_gate_lower xdut.xend_in.xbit6_top xdut.xend_in.xbit6_mid
+save xdut.xend_in.xbit7_gate_upper xdut.xend_in.xbit7_gate_lower xdut.xend_in.xbit7_top xdut.xend_in.xbit7_mid
+save xdut.xmid.xbit0_gate_upper xdut.xmid.xbit0_gate_lower xdut.xmid.xbit0_top xdut.xmid.xbit0_mid
+save xdut.xmid.xbit1_gate_upper xdut.xmid.xbit1_gate_lower xdut.xmid.xbit1_top xdut.xmid.xbit1_mid
+save xdut.xmid.xbit2_gate_upper xdut.xmid.xbit2_gate_lower xdut.xmid.xbit2_top xdut.xmid.xbit2_mid
+save xdut.xmid.xbit3_gate_upper xdut.xmid.xbit3_gate_lower xdut.xmid.xbit3_top xdut.xmid.xbit3_mid
+save xdut.xmid.xbit4_gate_upper xdut.xmid.xbit4_gate_lower xdut.xmid.xbit4_top xdut.xmid.xbit4_mid
+save xdut.xmid.xbit5_gate_upper xdut.xmid.xbit5_gate_lower xdut.xmid.xbit5_top xdut.xmid.xbit5_mid
+save xdut.xmid.xbit6_gate_upper xdut.xmid.xbit6_gate_lower xdut.xmid.xbit6_top xdut.xmid.xbit6_mid
+save xdut.xmid.xbit7_gate_upper xdut.xmid.xbit7_gate_lower xdut.xmid.xbit7_top xdut.xmid.xbit7_mid
+save xdut.xend_out.xbit0_gate_upper xdut.xend_out.xbit0_gate_lower xdut.xend_out.xbit0_top xdut.xend_out.xbit0_mid
+save xdut.xend_out.xbit1_gate_upper xdut.xend_out.xbit1_gate_lower xdut.xend_out.xbit1_top xdut.xend_out.xbit1_mid
+save xdut.xend_out.xbit2_gate_upper xdut.xend_out.xbit2_gate_lower xdut.xend_out.xbit2_top xdut.xend_out.xbit2_mid
+save xdut.xend_out.xbit3_gate_upper xdut.xend_out.xbit3_gate_lower xdut.xend_out.xbit3_top xdut.xend_out.xbit3_mid
+save xdut.xend_out.xbit4_gate_upper xdut.xend_out.xbit4_gate_lower xdut.xend_out.xbit4_top xdut.xend_out.xbit4_mid
+save xdut.xend_out.xbit5_gate_upper xdut.xend_out.xbit5_gate_lower xdut.xend_out.xbit5_top xdut.xend_out.xbit5_mid
+save xdut.xend_out.xbit6_gate_upper xdut.xend_out.xbit6_gate_lower xdut.xend_out.xbit6_top xdut.xend_out.xbit6_mid
+save xdut.xend_out.xbit7_gate_upper xdut.xend_out.xbit7_gate_lower xdut.xend_out.xbit7_top xdut.xend_out.xbit7_mid
 
 * Static 0x80 state, for each node's own final value after the rising word
 op
@@ -78,10 +78,10 @@ foreach bank end_in mid end_out
     foreach index 1 2 3 4
       set node = $nodes[$index]
       set line = $lines[$index]
-      let node_v = v(xdut.x{$bank}.xbit{$bit}.{$node})
+      let node_v = v(xdut.x{$bank}.xbit{$bit}_{$node})
       let line_v = v(xdut.{$line}{$bit})
       let low_final = node_v[0]
-      let high_final = {$plot_high}.v(xdut.x{$bank}.xbit{$bit}.{$node})
+      let high_final = {$plot_high}.v(xdut.x{$bank}.xbit{$bit}_{$node})
       let high_line = {$plot_high}.v(xdut.{$line}{$bit})
       let step = abs(high_final - low_final)
       let error = 100*abs(node_v - high_final)/step

@@ -121,3 +121,107 @@ second reading of the plan and the specification.
        compares the phase of the middle words with the expected shape of the
        line.
      - function bench, rows function_bank_word and function_word_share.
+
+Review of the first circuit
+---------------------------
+
+The first schematic vernier, which met every transistor row at the four
+corners, was read again from its netlists, its benches and its waveforms at
+slow_cold, slow_hot, fast_cold and at crossings of the supply and temperature
+ranges, and the reduction was put through a separate set of broken inputs.
+Each finding below gives the failing case, the fix and the test or run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-14
+     - major
+     - CI takes 75 to 80 minutes on 8 cores, 56 of them in the trim bench,
+       whose 21,504 operating points each fall into gmin stepping. On 2
+       cores the run would not fit CI's 120 minutes.
+     - Not fixed. A guess for each gate-line node from the bank word
+       converges a state in 9 iterations, but ngspice takes node sets only
+       when it parses, and a parse for each state costs more than the gmin
+       stepping that it saves (F-20).
+     - CI wall and CPU time in the README, recorded at each landing.
+   * - DR-15
+     - major
+     - A midscale step at fast_cold drew 319 mA peak and 64 to 70 pC from
+       vddh and 84 mA from vdd through the shifters' last stages, into a vss
+       that is RF ground and substrate, and no bench had a supply or ground
+       impedance.
+     - Gate-line last stage cut to 16 and 6 um with break-before-make,
+       channel line 40 and 16 um. The function bench carries bond wires
+       (1 nH each, two on vss) and 100 pF and 200 pF of MIM decoupling on
+       vdd and vddh.
+     - function bench (vss_bounce_mv, vddh_droop_mv, vddh_midscale_pc),
+       ``make shifter``.
+   * - DR-16
+     - major
+     - At ff, bcs, 125 C and vdd 1.08 V word 255 drew 13.7 uA, mostly the
+       leakage of the sg13_lv output inverter of the channel line.
+     - Channel-line chain made of sg13_hv devices, which cut the figure to
+       0.243 uA.
+     - ``make quiescent`` at the four corners and ``make crossings``.
+   * - DR-17
+     - minor
+     - The settle figure compared each node with its line's voltage at the
+       same instant, so it read a leakage offset (0.18 % at ff, wcs, 125 C)
+       as error, while the slowest node reached 1 % only at 262 ns at
+       slow_cold.
+     - Each node against its own final value from an operating point of the
+       static word, with the time to 1 % and the static offset printed
+       apart.
+     - settle and bank_settle (settle_err_pct, settle_time_ns,
+       settle_offset_pct).
+   * - DR-18
+     - minor
+     - The range is least at ff, bcs, 125 C and vdd 1.08 V (50.9 deg), a
+       crossing that CI does not run.
+     - The shortest bench of each block runs at the crossings.
+     - ``make crossings``, table in the README.
+   * - DR-19
+     - minor
+     - Every switched MIM put its bottom plate, the one nearer the
+       substrate, on the switch node, where its substrate capacitance adds to
+       Coff.
+     - Bottom plate on rf in the schematic and the drawing.
+     - bit bench, extracted sparams.
+   * - DR-20
+     - minor
+     - The coil's series resistance had no temperature coefficient, so the
+       loss read about 0.17 dB low at 125 C.
+     - 3.5e-3 per K about 25 C, Q 15 at 2.1 GHz and 25 C.
+     - sparams at slow_hot.
+   * - DR-21
+     - minor
+     - At slow_hot an off stack's channel node reached -0.43 V at +8 dBm per
+       tone, and no drive limit was stated.
+     - The drive at which a junction starts to conduct is stated for each
+       corner.
+     - ``make onset``, README.
+   * - DR-22
+     - minor
+     - The IIP3 reduction took the input as 0 dBm without reading it, and
+       an adaptive time step laid a comb on the product bins that it could
+       not tell from a product (a tighter reltol read 41.6 dBm all-on
+       against 58).
+     - Tone level read from the source node, a fixed 10 ps step in the deck,
+       uneven records refused, third-order slope checked at -10 dBm.
+     - tests/test_iip3.py, ``make iip3slope``.
+   * - DR-23
+     - minor
+     - The reduction accepted a state file cut short (trim, plots), printed
+       or dropped NaN from a dead output, and accepted copied or stray state
+       files.
+     - One reader checks every state file's whole grid, and no entry point
+       prints a figure that is not finite.
+     - tests/test_sparams.py, tests/test_trim.py, tests/test_plots.py,
+       tests/test_function.py.

@@ -108,6 +108,79 @@ F-19 The CI run takes 75 minutes on 8 cores
    The trim bench runs 84 times (four corners, each nominal and with 20
    mismatch samples) over 256 operating points, and at fast_cold every
    operating point needs several times the iterations that it needs at typ.
-   Not fixed yet. The next step is an operating point that starts from a
-   good guess for each bank word, so that the shifter latches no longer send
-   it into gmin stepping.
+   See F-20 for what was tried.
+
+F-20 No bank state's operating point converges without gmin stepping
+   The direct Newton solve fails on every bank word, so each of the 256
+   states goes through dynamic gmin stepping (with the first shifter: 105
+   iterations a state at typ, 86 at slow_hot, 190 at slow_cold and 656 at
+   fast_cold, about 2.6 ms an iteration). Three remedies were tried on the
+   trim deck, eight states at a time.
+
+   First, solver options. Larger and smaller gmin factors, a longer first
+   attempt (itl1 up to 1000), skipping it (noopiter), source stepping,
+   node damping, gshunt from 1e-15 to 1e-7, rshunt, the sparse solver and
+   the transient operating point (optran) all still fall into gmin stepping
+   or take longer. The best overall, noopiter with a gmin factor of 1e5,
+   cuts fast_cold to 284 iterations but raises typ to 178.
+
+   Second, an initial guess. With node sets on every latch and gate-line
+   chain node that match the bank word, a state converges directly in 9
+   iterations. The guess must change with the word, but ngspice reads node
+   sets only when it parses the circuit (alterparam without reset leaves them
+   as they were), so each state would need a reset, which takes 0.65 s
+   because the kit's MOS wrappers expand to their own model cards for every
+   instance. That costs more than gmin stepping at typ. A guess that is the
+   same for every state (latch nodes at 0, every node at 0, mid-rail) lets
+   one shifter converge directly but not the whole vernier, and node sets
+   that are wrong for a single bit cost 65 to 100 iterations.
+
+   Third, the shifter. The present shifter converges directly on its own
+   in both states (66 and 99 iterations), but the whole vernier does not:
+   only the gate lines need a correct guess (91 iterations with node sets on
+   the eight gate lines alone). Its extra devices make an iteration about
+   3.7 ms, so a state now takes about 0.88 s at every corner (189 iterations
+   at typ, 176 at fast_cold). The four corners together cost about the same
+   as with the first shifter.
+
+   Not fixed. ngspice restarts every operating point from its junction guess
+   (a previous solution is never reused), so a sweep that starts each state
+   from the last one cannot be written as a deck. The CI run time is
+   recorded in the README.
+
+F-21 The midscale step drew 319 mA from vddh at fast_cold
+   The last stages of the gate line (340 and 90 um) had no break-before-make
+   and were sized for a 10 ns line of the project's own, while the bank
+   nodes settle through tens of kohm anyway. The gate line's last stage is
+   now 16 and 6 um, driven by a NAND and a NOR whose sense inverters are
+   skewed, so each output device turns on only after the other is off. The
+   peak is now 20.6 mA (36 pC, most of it the lines' own charge) and the
+   midscale settling at slow_cold moved from 0.0060 % to 0.0105 %.
+
+F-22 The quiescent current reached 13.7 uA hot at low supply
+   At ff, bcs, 125 C and vdd 1.08 V the sg13_lv output inverter of the
+   channel line (150 and 40 um) leaked most of it. The channel line's three
+   stages are now sg13_hv devices on vdd, the last one 40 and 16 um, which
+   leak about a hundredth as much. The figure there is now 0.243 uA, most of
+   it the banks' own junctions.
+
+F-23 The settle figure read a leakage offset as settling error
+   Each node was compared with its line's voltage at the same instant, so at
+   hot corners the static drop across the bias resistors (0.18 % at ff, wcs,
+   125 C) read as error, while the slowest node's time to 1 % was not shown.
+   Each node is now compared with its own final value, taken from an
+   operating point of the static word, and the bench prints the time to 1 %
+   and the static offset apart.
+
+F-24 The coil's loss did not rise with temperature
+   Its series resistance had no temperature coefficient, so the loss at
+   125 C read about 0.17 dB low. The resistance now follows a coefficient of
+   3.5e-3 per K about 25 C.
+
+F-25 A planted slip in the shifter did not move the settling figure
+   A channel-line pull-down with L 45 um in place of 0.45 um left the
+   slow_cold settling error unchanged (0.0104 %), because the bias resistors
+   and not the driver set the nodes' time constants, and the typical run
+   stopped on "timestep too small". The planted circuit slip is now a bias
+   resistor length in the bank sizes, which the schematic and the drawing
+   both take.

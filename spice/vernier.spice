@@ -18,13 +18,8 @@ xmid mid g0 g1 g2 g3 g4 g5 g6 g7 c0 c1 c2 c3 c4 c5 c6 c7 vss bank_mid
 xcoil_out mid rf_out vss coil
 xend_out rf_out g0 g1 g2 g3 g4 g5 g6 g7 c0 c1 c2 c3 c4 c5 c6 c7 vss bank_end
 
-* Estimated wire loads at the bank ports
-* They stand in for the RF taps until the banks are drawn and extracted.
-cwire_in rf_in vss 15f
-cwire_mid mid vss 25f
-cwire_out rf_out vss 15f
-
-* Estimated control wiring, 1.2 mm of line per bit across the three banks
+* Estimated top-level routing from the shifters to the three banks,
+* 1.2 mm of line a bit; the banks' own wiring comes from their extraction
 cwire_g0 g0 vss 120f
 cwire_g1 g1 vss 120f
 cwire_g2 g2 vss 120f

@@ -14,8 +14,8 @@ w=\{cap_w\}
 l=\{cap_l\}
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 0 -280 0 0 {name=l1 sig_type=std_logic lab=rf}
-C {lab_pin.sym} 0 -220 0 0 {name=l2 sig_type=std_logic lab=top}
+C {lab_pin.sym} 0 -280 0 0 {name=l1 sig_type=std_logic lab=top}
+C {lab_pin.sym} 0 -220 0 0 {name=l2 sig_type=std_logic lab=rf}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1
 l=0.45u
 w=\{switch_w\}
@@ -78,6 +78,6 @@ b=0
 m=1}
 C {lab_pin.sym} 600 -130 0 0 {name=l17 sig_type=std_logic lab=c}
 C {lab_pin.sym} 600 -70 0 0 {name=l18 sig_type=std_logic lab=mid}
-T {Ct, rf on the top plate (c0)} 60 -300 0 0 0.25 0.25 {}
+T {Ct, rf on the bottom plate (Metal5, c1), so that its\nsubstrate capacitance adds to the fixed part, not to Coff} 60 -300 0 0 0.25 0.25 {}
 T {Series stack, L 0.45u. Each device is units of a few 5 um fingers.\nThe kit model gives one device the bulk resistance of a single finger,\nso a wide device with many fingers models a lossy off state.} 60 -20 0 0 0.25 0.25 {}
 T {Bias resistors, rhigh w 0.5u, b 0. Lengths give gate nodes near 12 ns\nand channel nodes near 30 ns, capped at 15u (gate), 13u (top) and\n20u (mid) because a longer resistor adds enough capacitance to\nlower Con/Coff of the small bits.} 300 -20 0 0 0.25 0.25 {}
