@@ -184,3 +184,25 @@ F-25 A planted slip in the shifter did not move the settling figure
    stopped on "timestep too small". The planted circuit slip is now a bias
    resistor length in the bank sizes, which the schematic and the drawing
    both take.
+
+Drawn banks
+-----------
+
+F-26 The range at 1.8 GHz fell from 56.2 to 46.1 deg on the extracted banks
+   The kit's device cell couples its Metal1 and Metal2 source and drain
+   strips by about 0.59 fF for each neighbouring pair of 5 um fingers, which
+   the schematic does not model. Each switch's Coff rose about 1.6 times (Con
+   over Coff from 5.4 to 3.3) and the all-off capacitance rose by 176 fF in
+   the end bank and 323 fF in the middle bank, while the all-on capacitance
+   hardly moved. A lumped line calculation, checked against the 46.1 deg
+   measured, set the repair: every bit's MIM was enlarged 12 % and the fixed
+   caps cut by 100 fF (end) and 200 fF (middle).
+
+F-27 Each operating point on the extracted banks took three times as long
+   Magic extracts every finger as a device of its own (986 hv nmos in the
+   three banks against 48 instances in the schematic), and a sparams run took
+   1701 s instead of 230 s. layout/compact.tcl merges the parallel fingers
+   into one instance with m. The matrix factorization was then still as slow
+   as the device evaluation, because about 200 coupling capacitors under
+   0.1 fF in each bank filled the factors in. These now go to vss, half at
+   each end, which moves about 9 fF a bank and halves the run time.

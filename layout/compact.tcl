@@ -5,8 +5,11 @@
 # every operating point of the vernier costs that much more. Fingers with the
 # same gate, bulk, model and size between the same two nets are written here
 # as one single-finger instance with m, with drain and source areas averaged
-# after each finger is turned to one orientation. Resistors, capacitors and
-# every parasitic capacitor pass through unchanged.
+# after each finger is turned to one orientation. Resistors and capacitors
+# pass through, except that a coupling capacitor under 0.1 fF between two
+# nets other than vss goes to vss, half at each end: the few hundred of them
+# hold a few fF in all, but their fill-in made each factorization of the
+# vernier's matrix about ten times slower.
 
 proc value {text} {
     set scale {T 1e12 G 1e9 M 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -41,11 +44,28 @@ foreach line [split $text "\n"] {
 }
 
 # Collect the fingers of each device
+set coupling_limit 0.1e-15
+set grounded 0
+set fingers 0
+set grounded_farad 0.0
 set kept {}
 set groups [dict create]
 set order {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
+
+    # Ground the smallest couplings
+    if {[string match -nocase "c*" [lindex $words 0]] && [llength $words] == 4} {
+        lassign $words name plus minus farad
+        set farad [value $farad]
+        if {$farad < $coupling_limit && $plus ne "vss" && $minus ne "vss"} {
+            lappend kept [format "%sa %s vss %.6g" $name $plus [expr {$farad / 2}]]
+            lappend kept [format "%sb %s vss %.6g" $name $minus [expr {$farad / 2}]]
+            incr grounded
+            set grounded_farad [expr {$grounded_farad + $farad}]
+            continue
+        }
+    }
     if {![string match -nocase "x*" [lindex $words 0]]
             || ![string match "sg13_*mos" [lindex $words 5]]} {
         lappend kept $line
@@ -78,6 +98,7 @@ foreach line $lines {
         dict set groups $key [list $name 0 {0 0 0 0}]
         lappend order $key
     }
+    incr fingers
     lassign [dict get $groups $key] first_name count sums
     set sums [lmap sum $sums area $areas {expr {$sum + $area}}]
     dict set groups $key [list $first_name [incr count] $sums]
@@ -106,4 +127,5 @@ set file [open $target w]
 puts $file "* [file tail $extracted], parallel fingers merged by layout/compact.tcl"
 puts -nonewline $file [join $output "\n"]
 close $file
-puts "compact: $extracted, [llength $devices] instances for [expr {[llength $lines] - [llength $kept]}] fingers"
+puts [format "compact: %s, %d instances for %d fingers, %d couplings (%.2f fF) to vss" $extracted \
+    [llength $devices] $fingers $grounded [expr {$grounded_farad * 1e15}]]
