@@ -107,7 +107,7 @@ iip3slope: all
 	cat $(RECORDS)/iip3_slope_typ.txt
 
 # Drive per tone at which a switch junction starts to conduct, every corner
-ONSET_LEVELS := 2,4,6,8
+ONSET_LEVELS := 6,8
 onset: all
 	@mkdir -p $(RECORDS) build/onset
 	for corner in typ slow_hot slow_cold fast_cold; do \

@@ -206,3 +206,11 @@ F-27 Each operating point on the extracted banks took three times as long
    as the device evaluation, because about 200 coupling capacitors under
    0.1 fF in each bank filled the factors in. These now go to vss, half at
    each end, which moves about 9 fF a bank and halves the run time.
+
+F-28 One state of one mismatch sample found no operating point
+   In the CI run, bank word 28 of sample 16 at slow_cold failed gmin
+   stepping, source stepping and the transient operating point in turn, so
+   its state file was missing and the step row of that sample gave no value.
+   trim.tcl now runs each state that failed again (up to eight), in a deck of
+   its own with node sets on every shifter node and line taken from the bank
+   word, and fails if that run reports any error or writes no state.
