@@ -57,7 +57,7 @@ $(EXTRACTED)/%.compact.spice: $(EXTRACTED)/%.spice layout/compact.tcl
 	tclsh layout/compact.tcl $< $@
 
 # Bit bench at typ and the two corners that bound Q and Con/Coff
-bits: netlists
+bits: all
 	@mkdir -p $(RECORDS)
 	for corner in typ slow_hot fast_cold; do \
 		$(SIM) bit --corner $$corner > $(RECORDS)/bit_$$corner.txt || exit 1; cat $(RECORDS)/bit_$$corner.txt; \
@@ -93,7 +93,8 @@ CROSSING_RECORDS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=$(RECORDS
 crossings: $(CROSSING_RECORDS)
 
 # A record is kept when a row misses or is not measured, and the target then fails.
-$(RECORDS)/crossings/%.txt: $(NETLISTS) build/cosim/vernier_map.vvp crossings/crossings.toml
+$(RECORDS)/crossings/%.txt: $(NETLISTS) build/cosim/vernier_map.vvp crossings/crossings.toml \
+		$(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
 	@mkdir -p $(@D)
 	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@ 2>&1 || { tail -5 $@; echo "$*: incomplete" >> $@; exit 1; }
