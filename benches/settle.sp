@@ -62,11 +62,10 @@ set plot_high = $curplot
 * Transient from the static 0x7F state
 tran 1n 1.2u 0 1n
 linearize
-set plot_tran = $curplot
 
-* Error 500 ns after each edge against the node's own final value, share of
-* its own step; time after the edge at which it last leaves the 1 % band;
-* static offset of each node from its line in both end states
+* Measure each node 500 ns after each edge against its own final value, as a
+* share of its own step, with the time at which it last leaves the 1 % band
+* and its static offset from its line in both end states
 let worst = 0
 let slowest = 0
 let offset = 0
