@@ -104,7 +104,7 @@ foreach line $lines {
     dict set groups $key [list $first_name [incr count] $sums]
 }
 
-# Write one instance for each group, where the devices stood
+# Write one instance for each group, just before .ends
 set devices {}
 foreach key $order {
     lassign $key first gate second bulk model rest
