@@ -84,15 +84,24 @@ rsource tone rf_in 50
 rload rf_out 0 50
 xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh vss vernier
 
-* The shifters dominate every time point and truncation error holds the step
-* near 7 ps at reltol 1e-4. A tenfold looser reltol doubles the step, and the
-* phase differences that this run reads are far coarser than that tolerance.
-.options reltol=1e-3
+* The shifters dominate every time point. A tenfold looser reltol than the
+* other benches' doubles the step, and the phase differences that this run
+* reads are far coarser than that tolerance. KLU factors the matrix in about a
+* fifth of SPARSE 1.3's time here.
+.options reltol=1e-3 klu
 
 .control
 set num_threads=1
+* The map's code model makes ngspice cut trtol from 7 to 1. Under that, a
+* quarter of the time points at typ were rejected, and at slow_cold the first
+* 260 ns had not finished after 55 minutes (doc/failures.rst, F-30). With
+* trtol back at 7 the 10 ps ceiling sets the step and no point is rejected.
+* Gear integration reads the line's phase long by about (w h)^2/3: over the
+* first 260 ns at typ the span read 73.2 deg at a 20 ps ceiling, 71.7 at
+* 10 ps and 71.3 at 5 ps, so at 10 ps it reads about 0.5 deg high.
+set xtrtol=7
 save rf_out b0 b1 b2 b3 b4 b5 b6 b7 vss vdd vddh vdd_board vddh_board vddh#branch
-tran 20p 720n 0 20p
+tran 20p 720n 0 10p
 wrdata function.txt v(rf_out) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
 
 * Supply droop and ground bounce on chip over the whole run

@@ -26,9 +26,11 @@ rbit5 n5 b5 1k
 rbit6 n6 b6 1k
 rbit7 n7 b7 1k
 
-* The shifter latches send every operating point into gmin stepping, which
-* converges in about half the iterations with a coarser gmin factor.
-.options gminfactor=1000
+* The shifter latches send almost every operating point into gmin stepping.
+* The direct attempt fails on most states and costs 100 iterations when it
+* does, so it is skipped (noopiter); a gmin factor of 300 starts the stepping
+* at 3.3e-5 S, where its first step converges (doc/failures.rst, F-29).
+.options noopiter gminfactor=300
 
 .control
 set num_threads=1

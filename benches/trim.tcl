@@ -63,6 +63,14 @@ set levels {
 proc level {name} {
     return [expr {$name eq "0" ? "0" : "\{$name\}"}]
 }
+# Replace a line of the deck, refusing one that is not there
+proc replace {text from to} {
+    if {[string first $from $text] < 0} {
+        puts stderr "trim: '[string trim $from]' is missing from the deck"
+        exit 1
+    }
+    return [string map [list $from $to] $text]
+}
 if {[llength $missing] > 8} {
     puts stderr "trim: [llength $missing] states failed, too many to run again (see $dir/trim.log)"
     exit 1
@@ -78,9 +86,13 @@ foreach word $missing {
             append guess " v(xdut.xshift$bit.$node)=[level [lindex $pair $on]]"
         }
         append guess " v(xdut.g$bit)=[level [lindex {0 vddh} $on]] v(xdut.c$bit)=[level [lindex {vdd 0} $on]]\n"
-        set single [string map [list "vbit$bit n$bit 0 dc 0\n" "vbit$bit n$bit 0 dc [level [lindex {0 vdd} $on]]\n"] $single]
+        set single [replace $single "vbit$bit n$bit 0 dc 0\n" "vbit$bit n$bit 0 dc [level [lindex {0 vdd} $on]]\n"]
     }
-    set single [string map [list "let word = 0\n" "let word = $word\n" "while word < 256" "while word < [expr {$word + 1}]" ".control\n" "$guess.control\n"] $single]
+    set single [replace $single "let word = 0\n" "let word = $word\n"]
+    set single [replace $single "while word < 256" "while word < [expr {$word + 1}]"]
+    set single [replace $single ".control\n" "$guess.control\n"]
+    # With the node sets the direct attempt converges, so it is not skipped
+    set single [replace $single ".options noopiter " ".options "]
     set file [open trim_$word.sp w]
     puts -nonewline $file $single
     close $file

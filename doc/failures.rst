@@ -214,3 +214,36 @@ F-28 One state of one mismatch sample found no operating point
    trim.tcl now runs each state that failed again (up to eight), in a deck of
    its own with node sets on every shifter node and line taken from the bank
    word, and fails if that run reports any error or writes no state.
+
+Run time
+--------
+
+F-29 The direct operating-point attempt and the first gmin step were wasted
+   The direct attempt failed on 225 of the 256 states at typ and cost 100
+   iterations each time (151 iterations for word 0 with it, 51 without).
+   ngspice's debug output for two states at slow_hot showed the dynamic
+   stepping's first step, at 1e-5 S with a gmin factor of 1000, failing as
+   well before the stepping went on. The sweep now skips the direct attempt
+   (noopiter) and caps the gmin factor at 300, so the stepping starts at
+   3.3e-5 S, where that first step converged at slow_hot, typ and
+   fast_cold. Over all 256 states of the trim deck, the iterations fell from
+   45,447 to 38,648 at typ, 47,504 to 27,945 at fast_cold, 60,622 to 22,666
+   at slow_hot and 50,053 to 22,709 at slow_cold, with every state file the
+   same as before to the printed digit (typ and slow_hot compared in full).
+   Slow_cold sample 16, whose word 28 failed in the CI run, converged in
+   every state (28,763 iterations). A factor of 30 did better at typ and
+   fast_cold but worse over the six runs compared (202,941 iterations against
+   180,001), and a factor of 100 worse still.
+
+F-30 The function run at slow_cold did not finish within an hour
+   The map's XSPICE code model makes ngspice cut trtol from 7 to 1 for the
+   whole circuit. Truncation error then rejected a quarter of the time
+   points at typ, and at slow_cold the first 260 ns had not finished after
+   55 minutes. The function deck sets trtol back to 7 (xtrtol), so its 10 ps
+   ceiling sets the step with no point rejected, and uses KLU, which factors
+   the matrix about 4.6 times faster than SPARSE 1.3 here. The first 260 ns
+   at slow_cold now take 361 s. Gear integration reads the line's phase long
+   by about (w h)^2/3; over the first 260 ns at typ the span from word 0 to
+   127 read 73.2 deg at a 20 ps ceiling, 71.7 at 10 ps, 71.3 at 5 ps and 71.2
+   with trtol 1 and a 4 ps ceiling, so the 10 ps ceiling was chosen and reads
+   about 0.5 deg high.
