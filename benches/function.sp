@@ -92,14 +92,15 @@ xdut rf_in rf_out b0 b1 b2 b3 b4 b5 b6 b7 vdd vddh vss vernier
 
 .control
 set num_threads=1
-* The map's code model makes ngspice cut trtol from 7 to 1. Under that, a
-* quarter of the time points at typ were rejected, and at slow_cold the first
-* 260 ns had not finished after 55 minutes (doc/failures.rst, F-30). With
-* trtol back at 7 the 10 ps ceiling sets the step and no point is rejected.
-* Gear integration reads the line's phase long by about (w h)^2/3: over the
-* first 260 ns at typ the span read 73.2 deg at a 20 ps ceiling, 71.7 at
-* 10 ps and 71.3 at 5 ps, so at 10 ps it reads about 0.5 deg high.
-set xtrtol=7
+* The step ceiling sets the step. With the 20 ps ceiling of earlier runs,
+* truncation error at slow_cold (under the trtol of 1 that the map's code
+* model imposes) rejected point after point, and the run passed an hour.
+* With trtol set back to 7 every corner stopped at 515 ns on "timestep too
+* small", and with 2 slow_cold did (doc/failures.rst, F-30 and F-31). At 10 ps
+* the default trtol rejects a few dozen points. Gear integration reads the
+* line's phase long by about (w h)^2/3: over the first 260 ns at typ the span
+* read 73.2 deg at a 20 ps ceiling, 71.7 at 10 ps, 71.3 at 5 ps and 71.2 at
+* 4 ps, so at 10 ps it reads about 0.5 deg high.
 save rf_out b0 b1 b2 b3 b4 b5 b6 b7 vss vdd vddh vdd_board vddh_board vddh#branch
 tran 20p 720n 0 10p
 wrdata function.txt v(rf_out) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)

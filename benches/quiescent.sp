@@ -31,8 +31,8 @@ foreach code 0 85 170 255
   destroy all
 end
 
-* The synthesised map's share is not counted yet, so no total is printed
+* The map's share and the total come from the post script
+echo "note: iq_transistor_ua is the worst of words 0, 85, 170 and 255, both supplies averaged over the second microsecond"
 echo "iq_transistor_ua = $&worst"
-echo "note: iq_total_ua is not printed: the calibration map's power is not counted yet"
 .endc
 .end

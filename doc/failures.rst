@@ -237,13 +237,23 @@ F-29 The direct operating-point attempt and the first gmin step were wasted
 
 F-30 The function run at slow_cold did not finish within an hour
    The map's XSPICE code model makes ngspice cut trtol from 7 to 1 for the
-   whole circuit. Truncation error then rejected a quarter of the time
-   points at typ, and at slow_cold the first 260 ns had not finished after
-   55 minutes. The function deck sets trtol back to 7 (xtrtol), so its 10 ps
-   ceiling sets the step with no point rejected, and uses KLU, which factors
-   the matrix about 4.6 times faster than SPARSE 1.3 here. The first 260 ns
-   at slow_cold now take 361 s. Gear integration reads the line's phase long
-   by about (w h)^2/3; over the first 260 ns at typ the span from word 0 to
-   127 read 73.2 deg at a 20 ps ceiling, 71.7 at 10 ps, 71.3 at 5 ps and 71.2
-   with trtol 1 and a 4 ps ceiling, so the 10 ps ceiling was chosen and reads
-   about 0.5 deg high.
+   whole circuit. With a 20 ps step ceiling, truncation error then rejected a
+   quarter of the time points at typ, and at slow_cold the first 260 ns had
+   not finished after 55 minutes. With the ceiling at 10 ps the step sits at
+   the ceiling: the first 540 ns took 54,378 points with 17 rejected at
+   slow_cold (13 minutes with five runs sharing the machine). The deck also
+   uses KLU, which factors the matrix about 4.6 times faster than SPARSE 1.3
+   here. Gear integration reads the line's phase long by about (w h)^2/3;
+   over the first 260 ns at typ the span from word 0 to 127 read 73.2 deg at
+   a 20 ps ceiling, 71.7 at 10 ps, 71.3 at 5 ps and 71.2 at 4 ps, so the
+   10 ps ceiling reads about 0.5 deg high.
+
+F-31 Every function run stopped at 515 ns with trtol set back to 7
+   The first repair of F-30 set trtol back to 7 (xtrtol) with a 10 ps
+   ceiling. In the CI run of commit 372d3e0 all four corners then stopped at
+   515 ns, the falling clock edge after phase word 63 was loaded, on
+   "timestep too small" at vdd_wire, with the step cut to 1.25e-23 s. The
+   same deck with 50 iterations a step stopped there too, and with trtol 2
+   slow_cold stopped while fast_cold went through. With the
+   default trtol of 1 the deck passed 540 ns at typ, slow_cold and fast_cold,
+   so xtrtol is no longer set.

@@ -16,25 +16,29 @@ module vernier_map (
 
     logic write_hit;
     logic load;
+    logic mark;
     logic table_clk;
     logic bank_clk;
     logic stale_clk;
 
-    // Decide when the output register loads
+    // Decide when each register loads
     assign write_hit = trim_we && (trim_addr == phase);
     assign load      = stale || (phase != loaded_phase);
+    assign mark      = load || write_hit;
 
     // Gate the clocks
-    vernier_clock_gate table_gate (.clk(clk), .enable(trim_we),          .gated_clk(table_clk));
-    vernier_clock_gate bank_gate  (.clk(clk), .enable(load),             .gated_clk(bank_clk));
-    vernier_clock_gate stale_gate (.clk(clk), .enable(load | write_hit), .gated_clk(stale_clk));
+    // Each register keeps its own enable too, because the stock flow maps the
+    // gate to a plain wire unless it is set to use the kit's gating cell.
+    vernier_clock_gate table_gate (.clk(clk), .enable(trim_we), .gated_clk(table_clk));
+    vernier_clock_gate bank_gate  (.clk(clk), .enable(load),    .gated_clk(bank_clk));
+    vernier_clock_gate stale_gate (.clk(clk), .enable(mark),    .gated_clk(stale_clk));
 
     // Write the trim table, reset to the linear map
     always_ff @(posedge table_clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int entry = 0; entry < 128; entry++)
                 table_q[entry] <= {entry[6:0], entry[6]};
-        end else begin
+        end else if (trim_we) begin
             table_q[trim_addr] <= trim_data;
         end
     end
@@ -44,7 +48,7 @@ module vernier_map (
         if (!rst_n) begin
             bank         <= '0;
             loaded_phase <= '0;
-        end else begin
+        end else if (load) begin
             bank         <= table_q[phase];
             loaded_phase <= phase;
         end
@@ -55,18 +59,25 @@ module vernier_map (
     always_ff @(posedge stale_clk or negedge rst_n) begin
         if (!rst_n)
             stale <= 1'b1;
-        else
+        else if (mark)
             stale <= write_hit;
     end
 
 endmodule
 
-// Latch-based clock gate, mapped to sg13g2_lgcp_1 in the flow
+// Latch-based clock gate
 module vernier_clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gated_clk
 );
+
+`ifdef SYNTHESIS
+
+    // Use the flow's gate, sg13g2_lgcp_1 where the flow maps the kit's cell
+    OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
+
+`else
 
     logic enable_latched;
 
@@ -77,5 +88,7 @@ module vernier_clock_gate (
     end
 
     assign gated_clk = clk & enable_latched;
+
+`endif
 
 endmodule

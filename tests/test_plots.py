@@ -51,13 +51,13 @@ def run_plots(sweep, trim, out):
     return subprocess.run([sys.executable, "-m", "vernier_rf.plots", str(sweep), str(trim), str(out)], capture_output=True, text=True)
 
 
-def test_command_writes_both_plots(summary_dir, trim_dir, tmp_path_factory):
+def test_command_writes_every_plot(summary_dir, trim_dir, tmp_path_factory):
     print("plots of the lumped line")
     out = tmp_path_factory.mktemp("plots")
     run = run_plots(summary_dir, trim_dir, out)
     assert run.returncode == 0, run.stderr
-    assert (out / "phase_loss.png").stat().st_size > 1000
-    assert (out / "steps.png").stat().st_size > 1000
+    for name in ("phase_loss.png", "steps.png", "frequency.png"):
+        assert (out / name).stat().st_size > 1000
 
 
 def test_command_refuses_cut_trim_state(summary_dir, trim_dir, tmp_path_factory):

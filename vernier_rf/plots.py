@@ -95,6 +95,25 @@ def plot_steps(lags, folder):
     plt.close(figure)
 
 
+def plot_frequency(summary, folder, words=(0, 64, 128, 192, 255)):
+    frequencies = summary["freq_hz"][0] / 1e9
+    figure, (phase, loss, match) = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
+    for word in words:
+        phase.plot(frequencies, summary["lag_deg"][word], label=f"bank {word}")
+        loss.plot(frequencies, -summary["il_db"][word], label=f"bank {word}")
+        match.plot(frequencies, -summary["rl_in_db"][word], label=f"bank {word}")
+    phase.set_ylabel("phase lag of S21 (deg)")
+    phase.legend(fontsize="small")
+    loss.set_ylabel("|S21| (dB)")
+    match.set_ylabel("|S11| (dB)")
+    match.set_xlabel("frequency (GHz)")
+    for axes in (phase, loss, match):
+        axes.grid(True)
+    figure.tight_layout()
+    figure.savefig(folder / "frequency.png", dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
@@ -112,7 +131,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     plot_sweep(summary, out)
     plot_steps(lags, out)
-    print(f"wrote {out}/phase_loss.png and {out}/steps.png", file=sys.stderr)
+    plot_frequency(summary, out)
+    print(f"wrote {out}/phase_loss.png, {out}/steps.png and {out}/frequency.png", file=sys.stderr)
     return 0
 
 

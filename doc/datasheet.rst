@@ -1,0 +1,608 @@
+samite-vernier datasheet
+========================
+
+samite-vernier is a 7-bit fine phase vernier for the cancellation loop of an
+adaptive duplexer, on IHP SG13G2. It shifts the phase of a 50 ohm path by at
+least 45 degrees anywhere from 1.8 to 2.4 GHz, in steps below one degree, and
+you set it with a 7-bit phase word through an on-chip calibration map.
+
+Design
+------
+
+The vernier is a capacitor-loaded lumped line of two pi sections. Each of the
+three shunt arms is an 8-bit bank of switched cap_cmim cells, and the series
+arms are coils of 3.0 nH with a Q of 15, outside the drawn core. Each bank bit
+is switched by a stack of two sg13_hv NMOS devices, whose gate and channel are
+biased through rhigh resistors from a gate line (0 or vddh) and a channel line
+(vdd or 0). Eight level shifters drive these lines, one per bank bit, and the
+three banks share them. The calibration map turns the 7-bit phase word into
+the 8-bit bank word through a trim table of 128 entries, so the banks'
+square-root law, parasitics and mismatch are absorbed by the table.
+
+::
+
+    rf_in ──┬──[ coil 3.0 nH ]──┬──[ coil 3.0 nH ]──┬── rf_out      50 ohm
+        bank_end            bank_mid             bank_end
+            └──────────┬────────┴─────────┬─────────┘
+           g0..g7 (0 or vddh) and c0..c7 (vdd or 0), shared by the banks
+                    [ shifter x8 ]  one per bank bit
+                    b0..b7 (vdd domain)
+                    [ vernier_map ]  trim table 128 x 8, registered output
+     clk, rst_n, phase[6:0], trim_we, trim_addr[6:0], trim_data[7:0]
+
+The middle bank carries twice the capacitance of an end bank. Bits 0 to 4 are
+binary, and bits 5, 6 and 7 are each 1.5 LSB smaller than one LSB plus the sum
+of the bits below, so a carry overlaps instead of leaving a gap. A bit that is
+on holds its channel nodes at 0 V with its gates at vddh. A bit that is off
+holds its gates at 0 V and its channel nodes at vdd, which keeps every channel
+junction reverse biased under RF swing.
+
+Sources of the figures
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below names its source:
+
+- **extracted** figures come from the banks as drawn in Magic and extracted,
+  with the shifters, coils and top-level routing as schematic (transistors
+  with junction areas and 120 fF of estimated wire on each line);
+- **schematic** figures come from the xschem netlists alone;
+- **model** figures come from the real-number model, whose parameters come
+  from block runs on the extracted banks at the same corner.
+
+Unless a table says otherwise, figures come from the CI run of commit 372d3e0
+(a clean clone, `signoff run` on every configuration).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - rf_in, rf_out
+     - RF
+     - 50 ohm
+     - line ports, DC at 0 V, either can face the source
+   * - clk
+     - in
+     - vdd
+     - map clock, 50 MHz
+   * - rst_n
+     - in
+     - vdd
+     - asynchronous reset, active low
+   * - phase[6:0]
+     - in
+     - vdd
+     - phase word
+   * - trim_we
+     - in
+     - vdd
+     - trim table write enable, one clock a write
+   * - trim_addr[6:0]
+     - in
+     - vdd
+     - entry to write
+   * - trim_data[7:0]
+     - in
+     - vdd
+     - bank word to write
+   * - vdd
+     - supply
+     -
+     - logic, shifter inputs and channel lines
+   * - vddh
+     - supply
+     -
+     - gate lines
+   * - vss
+     - ground
+     -
+     - RF ground and substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+   * - vdd
+     - 1.08 V
+     - 1.32 V
+   * - vddh
+     - 3.0 V
+     - 3.6 V
+   * - Junction temperature
+     - -40 C
+     - 125 C
+   * - Frequency
+     - 1.8 GHz
+     - 2.4 GHz
+   * - Input power, two tones, every junction reverse biased
+     -
+     - 6 dBm per tone
+
+The corners of the tables are typ (tt, 1.2 V, 3.3 V, 25 C), slow_hot (ss, wcs
+passives, 1.08 V, 3.0 V, 125 C), slow_cold (ss, wcs, 1.08 V, 3.0 V, -40 C) and
+fast_cold (ff, bcs, 1.32 V, 3.6 V, -40 C).
+
+Electrical characteristics
+--------------------------
+
+Extracted banks, CI run of commit 372d3e0. The step rows hold over 20
+mismatch samples at each corner, each with its own trim table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Phase range at 1.8 GHz (deg)
+     - at least 45
+     - 54.5
+     - 58.4
+     - 59.2
+     - 50.0
+   * - Phase range at 2.1 and 2.4 GHz (deg)
+     -
+     - 66.9, 81.2
+     - 71.6, 86.6
+     - 73.3, 89.7
+     - 61.0, 73.8
+   * - Largest step after the map, 2.1 GHz (deg)
+     - at most 0.9
+     - 0.679
+     - 0.727
+     - 0.749
+     - 0.618
+   * - Same, 20 mismatch samples (deg)
+     - at most 0.9
+     - 0.677 to 0.682
+     - 0.725 to 0.730
+     - 0.744 to 0.751
+     - 0.617 to 0.620
+   * - Largest step of the reset table, before the map (deg)
+     -
+     - 0.734
+     - 0.793
+     - 0.798
+     - 0.667
+   * - Worst insertion loss at 2.4 GHz (dB)
+     - at most 4.5
+     - 2.16
+     - 3.56
+     - 2.08
+     - 1.40
+   * - Least return loss, both ports, 1.8 to 2.4 GHz (dB)
+     - at least 10
+     - 14.4
+     - 14.8
+     - 14.3
+     - 14.4
+   * - Loss spread over all states, 2.4 GHz (dB)
+     - 1.5, stretch
+     - 1.47
+     - 2.71
+     - 1.53
+     - 0.81
+   * - Settling error 500 ns after 0x7F to 0x80 and back (%)
+     - at most 1
+     - 0.0006
+     - 0.0016
+     - 0.049
+     - 0.00003
+   * - Slowest gate or channel node to 1 % (ns)
+     -
+     - 207
+     - 226
+     - 315
+     - 167
+
+IIP3 (two tones at 2.1 GHz, 0 dBm per tone, extracted banks, same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - IIP3, every bit off (dBm)
+     - at least 20 (stretch 30)
+     - 40.3
+     - 38.7
+     - 39.9
+     - 41.5
+   * - IIP3, every bit on (dBm)
+     - at least 20 (stretch 30)
+     - 55.9
+     - 50.2
+     - 52.5
+     - 60.9
+
+The loss spread is a stretch figure and is missed at the hot and slow corners,
+where the switches' on-resistance rises.
+
+Curves
+~~~~~~
+
+Phase lag from bank word 0 and insertion loss against the bank word, at 1.8,
+2.1 and 2.4 GHz (extracted banks, typ, CI run of commit 372d3e0):
+
+.. image:: plots/phase_loss.png
+   :alt: phase and loss against bank word
+
+S21 and S11 against frequency for five bank words (same run):
+
+.. image:: plots/frequency.png
+   :alt: S21 and S11 against frequency
+
+Steps at 2.1 GHz
+~~~~~~~~~~~~~~~~
+
+The reset table maps phase word p to bank word {p, p[6]}. It works at once
+after reset, with steps up to 0.80 deg at slow_cold, because the carries of
+bits 5 to 7 overlap. The trimmed table picks 128 of the 256 bank states with
+the phase rising, so the largest step falls to the figures above (extracted
+banks, typ, CI run of commit 372d3e0):
+
+.. image:: plots/steps.png
+   :alt: steps before and after the map
+
+Switching
+---------
+
+The map loads all eight bank lines on one clock edge. A bit that turns on
+closes within a few ns, while a bit that turns off must first discharge its
+gate, so for a short time after a change the bank holds more capacitance than
+either end state. The whole-circuit run (function bench: the map in Icarus
+through ngspice's d_cosim, kit buffers, shifters and extracted banks, with the
+package) gives the largest swing of the cycle-by-cycle phase beyond its settled
+end values at each transition. CI run of commit 6c8a1de at typ and slow_hot,
+and a separate run at fast_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition (phase words)
+     - typ
+     - slow_hot
+     - fast_cold
+   * - 0 to 127
+     - 4.0 deg
+     - 1.1 deg
+     - 4.7 deg
+   * - 127 to 0
+     - 0.2 deg
+     - 0.1 deg
+     - 0.1 deg
+   * - 0 to 85
+     - 3.4 deg
+     - 1.3 deg
+     - 5.9 deg
+   * - 85 to 63
+     - 20.1 deg
+     - 20.1 deg
+     - 18.7 deg
+   * - 63 to 64, midscale
+     - 28.0 deg
+     - 26.3 deg
+     - 27.6 deg
+
+The midscale step swings furthest, because the bits that turn on (0 and 7)
+close before the six that turn off have opened. A control loop that steps the
+phase word should allow for this, or step through the table one entry at a
+time.
+
+Supply current while switching, from the same runs. The package is one bond
+wire of 1 nH and 0.1 ohm on vdd and on vddh, two in parallel on vss, with 100
+pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - fast_cold
+   * - Charge from vddh, midscale step
+     - 32.5 pC
+     - 28.8 pC
+     - 36.8 pC
+   * - Peak current from vddh, midscale step
+     - 8.4 mA
+     - 5.7 mA
+     - 12.5 mA
+   * - Ground bounce on vss, whole run
+     - 20.0 mV
+     - 19.7 mV
+     - 25.1 mV
+   * - Droop of vdd and of vddh
+     - 23.8, 28.2 mV
+     - 23.6, 26.7 mV
+     - 30.3, 34.3 mV
+
+The vss bond wires carry the banks' RF return current as well, so they sit in
+series with every shunt arm and add to the span (71.9 deg at typ with two
+wires, against 66.9 deg on an ideal ground). You must trim the part in the
+package it works in, and give vss as many bond wires as the package allows.
+
+Supplies and power-up
+---------------------
+
+Bring vdd up first and take vddh down first. If vddh comes up while vdd is
+absent, a power-on clear in the vddh domain (a cap_cmim on each side of each
+shifter's latch) sets every gate line high. With the channel lines at 0 this
+is the on state, in which no junction is forward biased and no current flows.
+Power-sequence bench, schematic shifters, CI run of commit 372d3e0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Gate line with vddh up and vdd absent, share of vddh
+     - at least 95 %
+     - 100 %
+     - 100 %
+     - 100 %
+     - 100 %
+   * - Channel line then
+     - within 0.05 V of 0
+     - 0.00001 V
+     - 0.000002 V
+     - 0.00002 V
+     - 0.00002 V
+   * - Static current from vddh with vdd absent
+     - at most 1 uA
+     - 0.0003 uA
+     - 0.0007 uA
+     - 0.0002 uA
+     - 0.0003 uA
+   * - Largest static current of any later phase
+     - at most 1 uA
+     - 0.0020 uA
+     - 0.0027 uA
+     - 0.0017 uA
+     - 0.0015 uA
+   * - Lowest gate or channel line voltage
+     - at least -0.3 V
+     - -0.067 V
+     - -0.057 V
+     - -0.059 V
+     - -0.071 V
+
+After reset the map drives bank word 0 (every bit off) and holds the linear
+table, so the vernier works uncalibrated until you write the trim table.
+Decouple vdd with at least 100 pF and vddh with at least 200 pF on chip, close
+to the shifters.
+
+Quiescent current
+-----------------
+
+With codes static and the clock running at 50 MHz, the current from both
+supplies is the transistors' leakage and the map's clock gates. The map's
+share comes from its routed netlist, with its clock tree and extracted wire
+capacitance, at the typical Liberty (OpenROAD's power report, map_power
+script, run once at typ through `signoff sim`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ
+   * - Transistors, worst static word (extracted banks)
+     - 0.00016 uA
+   * - Map cells (three clock gates take the clock, 2.0 uA, and leakage 0.9 uA)
+     - 2.90 uA
+   * - Free-running clock net into the gates, 20.5 fF at 50 MHz
+     - 1.23 uA
+   * - Total, limit 5 uA
+     - 4.13 uA
+
+The transistor part at every corner (quiescent bench, extracted banks, run
+once with `make quiescent` beside the CI run of commit 6c8a1de):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - ff, bcs, 125 C, vdd 1.08 V
+   * - Transistors, worst static word (uA)
+     - 0.00016
+     - 0.017
+     - 0.000001
+     - 0.00036
+     - 0.243
+
+Word 0 draws the most, because with every bit off the channel lines hold all
+the banks' channel junctions reverse biased at vdd.
+
+Input power
+-----------
+
+An off stack holds the RF swing of its node across two devices, with its
+channel nodes reverse biased by vdd. As the drive rises, the lowest channel
+node of the port-end bank falls until its junction to the substrate conducts.
+Two tones at 6 and 8 dBm per tone, extracted banks (`make onset`, run once
+beside the CI run of commit 6c8a1de):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Drive at which the lowest channel node first falls below ground
+     - 7.2 dBm
+     - 6.4 dBm
+     - 6.3 dBm
+     - 8.0 dBm
+   * - Drive at which it is forward biased by 0.3 V
+     - above 8 dBm
+     - above 8 dBm
+     - above 8 dBm
+     - above 8 dBm
+
+Keep the drive below 6 dBm per tone to hold every junction reverse biased at
+every corner. In the on state, the upper device's gate holds 3.60 V to its
+channel at fast_cold, the top of the vddh range.
+
+Calibration map
+---------------
+
+The map registers the entry that the phase word selects, on one rising edge
+for all eight lines, whenever the phase word differs from the one last loaded
+or that entry has just been written. The table and the output register sit
+behind the kit's clock gates (sg13g2_lgcp_1), so with codes static only the
+three gates see the clock. Reset loads the table with the linear map and
+clears the bank word.
+
+Through the kit's stock OpenROAD flow at 50 MHz with a 5 % derate (map_flow
+script, run once through `signoff sim`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst slack, slow corner (1.08 V, 125 C)
+     - 0.375 ns (hold; setup 10.24 ns)
+   * - Worst slack, fast corner (1.32 V, -40 C)
+     - 0.126 ns (hold; setup 13.50 ns)
+   * - Routing and DRC violations
+     - 0 (the chip's density rules are left to the chip)
+   * - Cells
+     - 4,477, of which 1,040 flip-flops
+   * - Core area
+     - 200,397 um2 (die with power ring 234,958 um2)
+
+Production trim
+---------------
+
+Build the trim table of each part from its own sweep, with the part in its
+package:
+
+1. Measure S21 at 2.1 GHz for all 256 bank words, forcing each bank word
+   through the table (write it to one entry and select that entry).
+2. Take the phase lag of each state relative to bank word 0. Bank 0 must have
+   the least lag and bank 255 the most.
+3. Pick 128 states with the lag rising, entry 0 = bank 0 and entry 127 = bank
+   255, so that the largest step between neighbouring entries is as small as
+   it can be. `build/venv/bin/python -m vernier_rf.trim DIR` does this on a
+   folder of Touchstone files and writes the table as 128 hex lines.
+4. Write the 128 entries after every power-up, one clock each with trim_we
+   high.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Size
+     - Source
+   * - bank_end (two instances)
+     - 33,374 um2
+     - 245.9 x 135.7 um
+     - drawn
+   * - bank_mid
+     - 45,273 um2
+     - 298.1 x 151.8 um
+     - drawn
+   * - vernier_map
+     - 200,397 um2 core
+     -
+     - routed by the stock flow
+   * - coils
+     - outside the drawn core
+     -
+     - lumped model
+
+The shifters are not drawn yet.
+
+.. image:: plots/bank_end.png
+   :alt: end bank layout
+
+.. image:: plots/bank_mid.png
+   :alt: middle bank layout
+
+Real-number model
+-----------------
+
+model/vernier_model.sv gives the phase lag and loss of S21 and the return loss
+at both ports against the bank word, the frequency and the corner. Each bank
+is its all-off admittance plus, for each bit that is on, that bit's change
+from the all-off state, the coils are series impedances with their Q and end
+capacitance, and the two pi sections are cascaded as ABCD matrices into 50
+ohm. Its parameters come from block runs of the extracted banks and the coil
+at the corner in hand (benches/model.tcl, reduced by vernier_rf/model.py), on
+the sweep's 13 frequencies from 1.8 to 2.4 GHz, with linear interpolation
+between them.
+
+.. code-block:: systemverilog
+
+    vernier_model model (.bank(bank), .frequency(2.1e9), .phase_deg(lag),
+                         .loss_db(loss), .return_in_db(rl_in),
+                         .return_out_db(rl_out));
+
+Run it with `+model_params=FILE`. Against the transistors over the 128 trim
+table entries at 2.1 GHz (model bench, each corner run once through `signoff
+sim`, extracted banks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - RMS phase error (deg)
+     - at most 0.3
+     - 0.0010
+     - 0.0017
+     - 0.0006
+     - 0.0007
+   * - Largest phase error (deg)
+     -
+     - 0.0022
+     - 0.0045
+     - 0.0015
+     - 0.0014
+   * - Model's largest step along the table (deg)
+     -
+     - 0.679
+     - 0.727
+     - 0.749
+     - 0.618
+
+Over all 256 states and 13 frequencies at typ, the model was within 0.0025 deg
+of phase, 0.0014 dB of loss and 0.026 dB of return loss of a sweep of the
+whole vernier. The model leaves out the shifters' own output impedance, which
+the banks' bias resistors isolate from the RF path.

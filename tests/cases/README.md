@@ -8,3 +8,6 @@ Each output file here was written by ngspice from the deck of the same name, wit
 | pi45_2g1.sp | pi45_2g1.s2p | the same section at 2.1 GHz alone, the trim run's grid |
 | lsection.sp | lsection.s2p | 20 ohm and 3 nH in series with 1.5 pF shunt, an asymmetric lossy two-port |
 | rc_tran.sp | rc_tran.txt | wrdata of a small RC transient, for the reader's tests |
+| model_bank.sp | model_bank_off.s2p, model_bank_bit0.s2p to model_bank_bit7.s2p | ideal end and middle banks as one two-port, all bits off and each bit alone on, on the sweep's grid |
+| model_coil.sp | model_coil.s2p | a 3 nH coil with a Q of 15 at 2.1 GHz and 20 fF at each end, as a two-port |
+| model_line.sp | model_line_000.s2p, model_line_037.s2p, model_line_200.s2p, model_line_255.s2p | the whole ideal line at bank words 0, 37, 200 and 255, for the cascade |
