@@ -270,8 +270,7 @@ gate, so for a short time after a change the bank holds more capacitance than
 either end state. The whole-circuit run (function bench: the map in Icarus
 through ngspice's d_cosim, kit buffers, shifters and extracted banks, with the
 package) gives the largest swing of the cycle-by-cycle phase beyond its settled
-end values at each transition. CI run of commit 6c8a1de at typ and slow_hot,
-and a separate run at fast_cold:
+end values at each transition (CI run of commit d3ce694):
 
 .. list-table::
    :header-rows: 1
@@ -279,34 +278,73 @@ and a separate run at fast_cold:
    * - Transition (phase words)
      - typ
      - slow_hot
+     - slow_cold
      - fast_cold
    * - 0 to 127
-     - 4.0 deg
+     - 4.3 deg
+     - 1.4 deg
      - 1.1 deg
-     - 4.7 deg
+     - 5.0 deg
    * - 127 to 0
      - 0.2 deg
      - 0.1 deg
+     - 0.03 deg
      - 0.1 deg
    * - 0 to 85
-     - 3.4 deg
-     - 1.3 deg
-     - 5.9 deg
+     - 3.7 deg
+     - 1.5 deg
+     - 2.7 deg
+     - 6.1 deg
    * - 85 to 63
-     - 20.1 deg
-     - 20.1 deg
-     - 18.7 deg
+     - 19.9 deg
+     - 19.9 deg
+     - 21.9 deg
+     - 18.5 deg
    * - 63 to 64, midscale
-     - 28.0 deg
-     - 26.3 deg
-     - 27.6 deg
+     - 27.7 deg
+     - 26.1 deg
+     - 30.7 deg
+     - 27.3 deg
+
+The same run holds the whole circuit's span and its middle words:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Span at 2.1 GHz, phase words 0 to 127 (deg)
+     - at least 45
+     - 71.7
+     - 76.4
+     - 78.0
+     - 65.7
+   * - Phase words 85, 63 and 64 against the line's shape (% of span)
+     - at most 5
+     - 0.57
+     - 0.37
+     - 0.49
+     - 0.60
+   * - Bank words on b0 to b7 that differ from the reset table
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The run's 10 ps step reads the span about 0.5 deg high, as a run at typ with
+finer steps showed.
 
 The midscale step swings furthest, because the bits that turn on (0 and 7)
 close before the six that turn off have opened. A control loop that steps the
 phase word should allow for this, or step through the table one entry at a
 time.
 
-Supply current while switching, from the same runs. The package is one bond
+Supply current while switching, from the same run. The package is one bond
 wire of 1 nH and 0.1 ohm on vdd and on vddh, two in parallel on vss, with 100
 pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
 
@@ -316,26 +354,31 @@ pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
    * - Figure
      - typ
      - slow_hot
+     - slow_cold
      - fast_cold
    * - Charge from vddh, midscale step
      - 32.5 pC
      - 28.8 pC
+     - 29.2 pC
      - 36.8 pC
    * - Peak current from vddh, midscale step
      - 8.4 mA
      - 5.7 mA
+     - 6.3 mA
      - 12.5 mA
    * - Ground bounce on vss, whole run
      - 20.0 mV
-     - 19.7 mV
+     - 19.5 mV
+     - 16.5 mV
      - 25.1 mV
    * - Droop of vdd and of vddh
-     - 23.8, 28.2 mV
-     - 23.6, 26.7 mV
-     - 30.3, 34.3 mV
+     - 23.8, 28.3 mV
+     - 23.4, 26.8 mV
+     - 19.8, 21.6 mV
+     - 30.1, 34.3 mV
 
 The vss bond wires carry the banks' RF return current as well, so they sit in
-series with every shunt arm and add to the span (71.9 deg at typ with two
+series with every shunt arm and add to the span (71.7 deg at typ with two
 wires, against 66.9 deg on an ideal ground). You must trim the part in the
 package it works in, and give vss as many bond wires as the package allows.
 
@@ -399,8 +442,8 @@ Quiescent current
 With codes static and the clock running at 50 MHz, the current from both
 supplies is the transistors' leakage and the map's clock gates. The map's
 share comes from its routed netlist, with its clock tree and extracted wire
-capacitance, at the typical Liberty (OpenROAD's power report, map_power
-script, run once at typ through `signoff sim`):
+capacitance, at the typical Liberty (OpenROAD's power report through
+flow/map_power.tcl, CI run of commit d3ce694):
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +488,7 @@ An off stack holds the RF swing of its node across two devices, with its
 channel nodes reverse biased by vdd. As the drive rises, the lowest channel
 node of the port-end bank falls until its junction to the substrate conducts.
 Two tones at 6 and 8 dBm per tone, extracted banks (`make onset`, run once
-beside the CI run of commit 6c8a1de):
+beside the CI run of commit 6c8a1de, whose circuit is the same):
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +498,17 @@ beside the CI run of commit 6c8a1de):
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Drive at which the lowest channel node first falls below ground
+   * - Off stack, lowest channel node at 6 dBm per tone
+     - 0.154 V
+     - 0.050 V
+     - 0.040 V
+     - 0.265 V
+   * - Same, at 8 dBm per tone
+     - -0.111 V
+     - -0.209 V
+     - -0.224 V
+     - -0.003 V
+   * - Drive at which it first falls below ground
      - 7.2 dBm
      - 6.4 dBm
      - 6.3 dBm
@@ -465,10 +518,29 @@ beside the CI run of commit 6c8a1de):
      - above 8 dBm
      - above 8 dBm
      - above 8 dBm
+   * - On stack, lowest channel node at 8 dBm per tone
+     - -0.118 V
+     - -0.185 V
+     - -0.114 V
+     - -0.079 V
 
 Keep the drive below 6 dBm per tone to hold every junction reverse biased at
-every corner. In the on state, the upper device's gate holds 3.60 V to its
-channel at fast_cold, the top of the vddh range.
+every corner.
+
+In the on state the channel nodes sit at 0 V and swing by only the
+on-resistance drop. At fast_cold the upper device's gate holds 3.60 V to its
+channel and peaks at 3.605 V with two tones of 0 dBm (iip3 bench). The sg13_hv
+devices are 3.3 V devices, and the kit's documents on this machine give no
+absolute maximum that could be read; the held value is the top of the vddh
+range. An off stack holds at most 1.42 V drain to source on its lower device
+at fast_cold, and its channel nodes stay at least 0.56 V above ground at
+slow_cold (iip3 bench, CI run of commit 372d3e0).
+
+The third-order slope was checked between -10 and 0 dBm per tone at typ
+(`make iip3slope`, on the schematic banks before they were drawn): the all-on
+products rise 2.99 dB per dB and the all-off products 3.21 dB per dB, so the
+all-off IIP3 falls slowly with drive (39.6 dBm at -10 dBm, 38.5 dBm at 0 dBm
+per tone).
 
 Calibration map
 ---------------
@@ -480,8 +552,8 @@ behind the kit's clock gates (sg13g2_lgcp_1), so with codes static only the
 three gates see the clock. Reset loads the table with the linear map and
 clears the bank word.
 
-Through the kit's stock OpenROAD flow at 50 MHz with a 5 % derate (map_flow
-script, run once through `signoff sim`):
+Through the kit's stock OpenROAD flow at 50 MHz with a 5 % derate
+(flow/map_flow.tcl, CI run of commit d3ce694):
 
 .. list-table::
    :header-rows: 1
@@ -571,8 +643,8 @@ between them.
                          .return_out_db(rl_out));
 
 Run it with `+model_params=FILE`. Against the transistors over the 128 trim
-table entries at 2.1 GHz (model bench, each corner run once through `signoff
-sim`, extracted banks):
+table entries at 2.1 GHz (model bench, CI run of commit d3ce694, extracted
+banks):
 
 .. list-table::
    :header-rows: 1
@@ -604,5 +676,5 @@ sim`, extracted banks):
 
 Over all 256 states and 13 frequencies at typ, the model was within 0.0025 deg
 of phase, 0.0014 dB of loss and 0.026 dB of return loss of a sweep of the
-whole vernier. The model leaves out the shifters' own output impedance, which
+whole vernier (one comparison run beside the CI runs). The model leaves out the shifters' own output impedance, which
 the banks' bias resistors isolate from the RF path.

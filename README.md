@@ -15,54 +15,38 @@ The vernier is a capacitor-loaded lumped line of two pi sections. Each of the th
   clk, rst_n, phase[6:0], trim_we, trim_addr[6:0], trim_data[7:0]
 ```
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, characteristics by corner, curves, switching, supplies and power-up, quiescent current, input power, the production trim procedure, areas and the real-number model.
+
 ## Results
 
-Both capacitor banks are drawn and extracted. Every vernier row runs on the extracted banks, with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below are those of the CI run described under Run times (a clean clone of commit 6c8a1de, with an empty HOME), which runs `signoff run` on signoff/vernier.toml (all four corners, 20 mismatch samples for the step row) and on signoff/bank_end.toml and signoff/bank_mid.toml. Both banks end SIGNOFF PASS. The vernier ended SIGNOFF FAIL on two items, both mended since as told under Run times, and every other failing item is on the pending list.
+Both capacitor banks are drawn and extracted, and every vernier row runs on the extracted banks, with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below come from the CI run of commit d3ce694 described under Run times (a clean clone with an empty HOME), which runs `signoff run` on signoff/vernier.toml (all four corners, 20 mismatch samples for the step row) and on signoff/bank_end.toml and signoff/bank_mid.toml. All three configurations ended SIGNOFF PASS. The datasheet gives every figure by corner.
 
-| Row | Limit | Typical | Worst corner | Bench |
-|---|---|---|---|---|
-| Phase range at 1.8 GHz | at least 45 deg | 54.5 deg | 50.0 deg (fast_cold) | sparams |
-| Largest step after the map, 2.1 GHz | at most 0.9 deg | 0.679 deg | 0.749 deg (slow_cold) | trim |
-| Same, every mismatch sample with its own table | at most 0.9 deg | 0.677 to 0.682 deg | 0.751 deg (slow_cold) | trim |
-| Worst insertion loss at 2.4 GHz | at most 4.5 dB | 2.16 dB | 3.56 dB (slow_hot) | sparams |
-| Least return loss, both ports, 1.8 to 2.4 GHz | at least 10 dB | 14.4 dB | 14.3 dB (slow_cold) | sparams |
-| IIP3, all-on (stretch 30 dBm) | at least 20 dBm | 55.9 dBm | 50.2 dBm (slow_hot) | iip3 |
-| IIP3, all-off (stretch 30 dBm) | at least 20 dBm | 40.3 dBm | 38.7 dBm (slow_hot) | iip3 |
-| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0006 % | 0.049 % (slow_cold) | settle |
-| Same, each bank alone, driven as by the shifters | at most 1 % | 0.0004 % | 0.033 % (slow_cold) | bank_settle |
-| Quiescent current, both supplies | at most 5 uA | not counted yet | | quiescent |
-| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 71.9 deg | 66.0 deg (fast_cold), slow_cold not finished | function |
-| Loss spread over all states (stretch) | at most 1.5 dB | 1.47 dB | 2.71 dB (slow_hot), missed | sparams |
+| Row | Limit | Typical | Worst corner | Source | Bench |
+|---|---|---|---|---|---|
+| Phase range at 1.8 GHz | at least 45 deg | 54.5 deg | 50.0 deg (fast_cold) | extracted | sparams |
+| Largest step after the map, 2.1 GHz | at most 0.9 deg | 0.679 deg | 0.749 deg (slow_cold) | extracted | trim |
+| Same, every mismatch sample with its own table | at most 0.9 deg | 0.677 to 0.682 deg | 0.751 deg (slow_cold) | extracted | trim |
+| Worst insertion loss at 2.4 GHz | at most 4.5 dB | 2.16 dB | 3.56 dB (slow_hot) | extracted | sparams |
+| Least return loss, both ports, 1.8 to 2.4 GHz | at least 10 dB | 14.4 dB | 14.3 dB (slow_cold) | extracted | sparams |
+| IIP3, all-on (stretch 30 dBm) | at least 20 dBm | 55.9 dBm | 50.2 dBm (slow_hot) | extracted | iip3 |
+| IIP3, all-off (stretch 30 dBm) | at least 20 dBm | 40.3 dBm | 38.7 dBm (slow_hot) | extracted | iip3 |
+| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0006 % | 0.049 % (slow_cold) | extracted | settle |
+| Same, each bank alone, driven as by the shifters | at most 1 % | 0.0004 % | 0.033 % (slow_cold) | extracted | bank_settle |
+| Quiescent current, both supplies, codes static | at most 5 uA | 4.13 uA | typ only | extracted banks, routed map | quiescent |
+| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 71.7 deg | 65.7 deg (fast_cold) | extracted | function |
+| Model against the transistors, RMS over the 128 words, 2.1 GHz | at most 0.3 deg | 0.0010 deg | 0.0017 deg (slow_hot) | model | model |
+| Map bench: failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | no corner | RTL in Icarus | map_tb |
+| Map's worst slack after routing, slow and fast corners | at least 0 ns | | 0.375 and 0.126 ns (hold) | routed map | map_flow |
+| Map's routing and DRC violations | 0 | 0 | | routed map | map_flow |
+| Loss spread over all states (stretch) | at most 1.5 dB | 1.47 dB | 2.71 dB (slow_hot), missed | extracted | sparams |
 
-Every row above runs on the extracted banks, the bank_settle row on Magic's own netlist of each bank and the others on the merged netlist described under Drawn banks. The IIP3 rows are specified on schematic transistors and are met on the extracted banks as well. The loss-spread stretch row is missed at slow_hot (2.71 dB) and slow_cold (1.53 dB), as the line budget expected. The quiescent bench prints only its transistor part (0.00016 uA at typ), because the map's power is not counted yet, so it prints no total and the row stays open.
+The IIP3 rows are specified on schematic transistors and are met on the extracted banks as well. The loss-spread stretch row is missed at slow_hot (2.71 dB) and slow_cold (1.53 dB), as the line budget expected. The quiescent figure is the transistors' part (0.00016 uA) and the map's, 4.13 uA, taken from the routed map with its clock tree and extracted wiring, most of it the three clock gates that take the free-running clock. The model is built from block runs of the same extracted banks, so its error is small; the rows of the project's own hold the whole circuit's bank words and middle words, the power-on state, and the model's largest step along the table (0.618 to 0.749 deg), which a sizing slip in a bank moves.
 
-Figures by corner, from the same run:
-
-| Figure | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| Range at 1.8 GHz (deg) | 54.5 | 58.4 | 59.2 | 50.0 |
-| Range at 2.1 and 2.4 GHz (deg) | 66.9, 81.2 | 71.6, 86.6 | 73.3, 89.7 | 61.0, 73.8 |
-| Largest step after the map (deg) | 0.679 | 0.727 | 0.749 | 0.618 |
-| Same, 20 mismatch samples (deg) | 0.677 to 0.682 | 0.725 to 0.730 | 0.744 to 0.751 | 0.617 to 0.620 |
-| Largest step of the reset table, before the map (deg) | 0.734 | 0.793 | 0.798 | 0.667 |
-| Worst loss at 2.4 GHz (dB) | 2.16 | 3.56 | 2.08 | 1.40 |
-| Least return loss (dB) | 14.4 | 14.8 | 14.3 | 14.4 |
-| Loss spread (dB) | 1.47 | 2.71 | 1.53 | 0.81 |
-| IIP3 all-off (dBm) | 40.3 | 38.7 | 39.9 | 41.5 |
-| IIP3 all-on (dBm) | 55.9 | 50.2 | 52.5 | 60.9 |
-| Settling error at 500 ns (%) | 0.0006 | 0.0016 | 0.049 | 0.00003 |
-| Time of the slowest node to 1 % (ns) | 207 | 226 | 315 | 167 |
-| Static offset of a node from its line (%) | 0.00008 | 0.011 | 0.0000004 | 0.000002 |
-| Whole-circuit span at 2.1 GHz, words 0 to 127 (deg) | 71.9 | 76.8 | not finished | 66.0 |
-| Middle words against the line's shape (% of span) | 0.39 | 0.27 | not finished | 0.42 |
-| Bank words on b0 to b7 that differ from the reset table | 0 | 0 | not finished | 0 |
-| Excursion from word 63 to 64 (deg) | 28.0 | 26.3 | not finished | 27.6 |
-
-The whole-circuit figures at typ and slow_hot come from the CI run. The function runs at slow_cold and fast_cold passed signoff's 30-minute limit there, so each was run once more after the limit was raised to 60 minutes: fast_cold finished in 2,483 s, and slow_cold had not finished after 50 minutes, when this was written. The function rows at slow_cold are therefore not measured yet, and whether the run fits CI's 60-minute allowance is open.
+The map's DRC count leaves out the kit's global density rules, which hold for the whole chip with its fill and not for a block.
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, Magic, ngspice with its d_cosim and Icarus code models, Icarus Verilog, Tcl, Python 3 with venv and the `signoff` command. `signoff` is the sign-off tool that this project needs: it judges the benches against the specification table, and only a last line that reads SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN, and every open item is listed in signoff/pending with its reason.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, Magic, ngspice with its d_cosim and Icarus code models, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout, Tcl, Python 3 with venv and the `signoff` command. `signoff` is the sign-off tool that this project needs: it judges the benches against the specification table, and only a last line that reads SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN, and every open item is listed in signoff/pending with its reason.
 
 `make install` puts numpy, scikit-rf, matplotlib, pytest and klayout into a virtual environment under build/venv, which every target uses. To install, build and characterise the typical corner:
 
@@ -137,81 +121,9 @@ Magic extracts each finger as a device of its own (986 hv nmos in the three bank
 
 The gate line comes from a cross-coupled sg13_hv_pmos latch with sg13_hv_nmos pull-downs, an inverter, and a last stage of 16 um (pmos) and 6 um (nmos). The last stage has break-before-make: its pull-up is driven by a NAND and its pull-down by a NOR, each gated by a skewed sense of the other device's gate, so neither output device turns on before the other is off. The channel line comes from a chain of three sg13_hv inverters on vdd, the last 40 and 16 um, so it never carries vddh and leaks little when hot. Neither state draws static current. At slow_cold the latch still flips with its pull-downs at half their size, so it has at least twice the pull-down current that it needs (`make shifter`).
 
-## Supplies and power-up
+### Calibration map
 
-| Supply | Range |
-|---|---|
-| vdd (logic, channel lines) | 1.08 to 1.32 V |
-| vddh (gate lines) | 3.0 to 3.6 V |
-| Temperature | -40 to 125 C |
-
-Bring vdd up first and take vddh down first. If vddh comes up while vdd is absent, a power-on clear in the vddh domain (a cap_cmim on each side of the latch) sets every gate line high. With the channel lines at 0 this is the on state, in which no junction is forward biased and no current flows. The powerseq bench shows it at every corner, as rows of the project's own (CI run):
-
-| Figure | Row | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Gate line with vddh up and vdd absent, share of vddh | at least 95 % | 100 % | 100 % | 100 % | 100 % |
-| Channel line then | within 0.05 V of 0 | 0.00001 V | 0.000002 V | 0.00002 V | 0.00002 V |
-| Static current from vddh with vdd absent | at most 1 uA | 0.0003 uA | 0.0007 uA | 0.0002 uA | 0.0003 uA |
-| Largest static current of any later phase | at most 1 uA | 0.0020 uA | 0.0027 uA | 0.0017 uA | 0.0015 uA |
-| Lowest gate or channel line voltage | at least -0.3 V | -0.067 V | -0.057 V | -0.059 V | -0.071 V |
-
-## Switching
-
-The map loads all eight bank lines on one clock edge. A bit that turns on closes within a few ns, while a bit that turns off must first discharge its gate, so for a short time after a change the bank holds more capacitance than either end state. The function bench prints the phase excursion of every transition:
-
-| Transition (phase words) | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| 0 to 127 | 4.0 deg | 1.1 deg | not finished | 4.7 deg |
-| 127 to 0 | 0.2 deg | 0.1 deg | not finished | 0.1 deg |
-| 0 to 85 | 3.4 deg | 1.3 deg | not finished | 5.9 deg |
-| 85 to 63 | 20.1 deg | 20.1 deg | not finished | 18.7 deg |
-| 63 to 64, midscale | 28.0 deg | 26.3 deg | not finished | 27.6 deg |
-
-The midscale step swings the phase furthest beyond its end values, because the bits that turn on (0 and 7) close before the six that turn off have opened. Software that steps the phase word in a closed loop should allow for this, or step through the table one entry at a time.
-
-The function bench carries the package: one bond wire of 1 nH and 0.1 ohm on vdd and on vddh, two in parallel on vss, and 100 pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling. The RF ports and the logic are referenced to the board, so ground bounce on vss appears at rf_out.
-
-| Figure | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| Ground bounce on vss, whole run | 20.0 mV | 19.7 mV | not finished | 25.1 mV |
-| Droop of vdd | 23.8 mV | 23.6 mV | not finished | 30.3 mV |
-| Droop of vddh | 28.2 mV | 26.7 mV | not finished | 34.3 mV |
-| Charge from vddh, midscale step | 32.5 pC | 28.8 pC | not finished | 36.8 pC |
-| Peak current from vddh, midscale step | 8.4 mA | 5.7 mA | not finished | 12.5 mA |
-
-Most of the midscale charge is what the gate lines themselves need. The vss bond wires also carry the banks' RF return current, so they sit in series with every shunt arm: with two of them (0.5 nH) the span of the function run at typ is 71.9 deg, where the sweep on an ideal ground gives 66.9 deg at 2.1 GHz. The calibration absorbs this, but the package's ground inductance must be the one the part is trimmed in, and vss should have as many bond wires as the package allows.
-
-Decouple vddh and vdd on chip with at least these values, close to the shifters.
-
-## Input power and device stress
-
-An off stack holds the RF swing of its node across two devices, with its channel nodes reverse biased by vdd. As the drive rises, the lowest channel node of the port-end bank falls until its junction to the substrate conducts. The figures come from `make onset`, two tones at 6 and 8 dBm per tone on the extracted banks, run once beside the CI run:
-
-| Corner | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| Off stack, lowest channel node at 6 dBm per tone | 0.154 V | 0.050 V | 0.040 V | 0.265 V |
-| Same, at 8 dBm per tone | -0.111 V | -0.209 V | -0.224 V | -0.003 V |
-| Drive at which it first falls below ground | 7.2 dBm | 6.4 dBm | 6.3 dBm | 8.0 dBm |
-| Drive at which it is forward biased by 0.3 V | above 8 dBm | above 8 dBm | above 8 dBm | above 8 dBm |
-| On stack, lowest channel node at 8 dBm per tone | -0.118 V | -0.185 V | -0.114 V | -0.079 V |
-
-Keep the drive below about 6 dBm per tone to hold every junction reverse biased at every corner. The drives below ground come from the same two runs, by the onset reduction with a threshold of 0 V.
-
-In the on state the channel nodes sit at 0 V and swing by only the on-resistance drop. At fast_cold the upper device's gate holds 3.60 V to its channel and peaks at 3.605 V with two tones of 0 dBm (iip3 bench, CI run). The sg13_hv devices are 3.3 V devices, and the kit's documents on this machine give no absolute maximum that could be read. The held value is the top of the vddh range that the specification allows. An off stack holds at most 1.42 V drain to source on its lower device at fast_cold, and its channel nodes stay at least 0.56 V above ground at slow_cold.
-
-The IIP3 reduction reads each tone's available power from the source node, refuses a record whose time steps are not uniform (the deck holds a fixed 10 ps step) and prints the largest empty bin near the products beside each figure. `make iip3slope` confirms the third-order slope between -10 and 0 dBm per tone at typ. Its record was made on the schematic banks before they were drawn: the all-on products rise 2.99 dB per dB and the all-off products 3.21 dB per dB, so the all-off IIP3 falls slowly with drive (39.6 dBm at -10 dBm, 38.5 dBm at 0 dBm per tone).
-
-## Quiescent current
-
-The transistor part with codes static, from the quiescent bench on the extracted banks at the four corners (`make quiescent`) and at the hot crossing at low supply (`make crossings`), each run once beside the CI run:
-
-| Corner | typ | slow_hot | slow_cold | fast_cold | ff, bcs, 125 C, vdd 1.08 V |
-|---|---|---|---|---|---|
-| Transistor part, worst static word (uA) | 0.00016 | 0.017 | 0.000001 | 0.00036 | 0.243 |
-
-Word 0 draws the most at every corner, because with every bit off the channel lines hold all the banks' channel junctions reverse biased at vdd.
-
-The map's share is not counted yet, so the quiescent row stays open.
+rtl/vernier_map.sv holds the 128-entry trim table and the registered bank word. Each register has its own enable, and in the flow the table and the output register sit behind three sg13g2_lgcp_1 clock gates, which flow/place_gates.tcl places beside the clock pin, so that with codes static only those three cells and a short wire see the clock. The flow (flow/, driven by flow/run_flow.tcl) runs the kit's stock OpenROAD flow at 50 MHz with a 5 % derate on both its slow and fast Liberty corners. tb/map_tb.sv checks the map around the real-number model, and its reset test starts from the unknown state that power-up leaves.
 
 ## Crossings
 
@@ -229,55 +141,39 @@ The shortest bench of each block was run once at the crossings that the specific
 
 Every row holds at every crossing. The least range is 48.3 deg, at ss with bcs passives and 125 C, so the crossings of slow switches with low MIM are now the least, ahead of the ff, bcs, 125 C, vdd 1.08 V crossing (49.3 deg) that bounded the schematic. The loss-spread stretch row is missed at every hot crossing, as at slow_hot.
 
-## Calibration map
-
-| Port | Direction | Function |
-|---|---|---|
-| clk | in | 50 MHz clock |
-| rst_n | in | asynchronous reset, active low |
-| phase[6:0] | in | phase word |
-| trim_we | in | table write enable, one clock a write |
-| trim_addr[6:0] | in | table entry to write |
-| trim_data[7:0] | in | bank word to write |
-| bank[7:0] | out | bank word to the shifters |
-
-Reset clears the bank word to 0 (all bits off) and loads the table with the linear map, entry p being {p[6:0], p[6]}, so the vernier works uncalibrated straight after reset. The output register loads the entry that the phase word selects, on one rising edge for all eight lines, whenever the phase word differs from the one last loaded or that entry has just been written. The table and the output register sit behind clock gates, so with the codes static only the gating cells see the clock.
-
-The map's share of the quiescent current must be taken from the routed netlist, with its clock tree and extracted wire capacitance, the clock at 50 MHz and every other input static. A synthesised netlist has no clock buffers or clock wiring, and the 4.2 uA left after leakage is only 70 fF switched at 1.2 V and 50 MHz. The few root clock gates are to be placed beside the clock pin.
-
-### Production trim
-
-The trim table of one part is built from its own sweep.
-
-1. Measure S21 at 2.1 GHz for all 256 bank words, with the bank word forced through the table (write each word to one entry and select it).
-2. Take the phase lag of each state relative to bank word 0. Bank 0 must have the least lag and bank 255 the most.
-3. Pick 128 states with the lag rising, entry 0 = bank 0 and entry 127 = bank 255, so that the largest step between neighbouring entries is as small as it can be. `build/venv/bin/python -m vernier_rf.trim DIR` does this on a folder of Touchstone files and writes the table as 128 hex lines.
-4. Write the 128 entries after every power-up, one clock each with trim_we high.
-
 ## Sign-off and open items
 
-CI installs what it uses, builds the netlists, the map and both bank layouts, runs the reduction tests and then `signoff run` on each configuration in signoff/. The vernier ends SIGNOFF OPEN: every item that fails is listed in signoff/pending with its reason. Not built yet are the real-number model and its agreement row, the map's self-checking bench, reset test and routed flow, the quiescent figure with the map's power, and the planted faults in the model and the logic. Both banks end SIGNOFF PASS, with drc, lvs, pex and their settling row, and two planted faults in bank_end.toml:
+CI installs what it uses, builds the netlists, the map for d_cosim and both bank layouts, runs the reduction tests and then `signoff run` on each configuration in signoff/. Both banks end SIGNOFF PASS, with drc, lvs, pex and their settling row. Four planted faults are patches under tests/faults/, each applied by signoff to a copy of the project:
 
-| Fault | Slip | Caught by |
-|---|---|---|
-| gate_line_short | the lower gate line of each row of units stops one unit short in layout/banks.tcl | lvs |
-| msb_gate_resistor | the end bank's most significant gate resistors entered as 37 um instead of 3.7 um, which the schematic and the drawing both take | the settling row (bank_settle) |
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| gate_line_short | bank_end | the lower gate line of each row of units stops one unit short in layout/banks.tcl | lvs |
+| msb_gate_resistor | bank_end | the end bank's most significant gate resistors entered as 37 um instead of 3.7 um, which the schematic and the drawing both take | the settling row (bank_settle) |
+| mid_bit6_mim | vernier | the middle bank's bit 6 MIM entered as 26.01 um square instead of 21.06 um, which the drawing takes too | the model's largest step along the table, from its block runs (model_step) |
+| map_write_reload | vernier | a write to the entry that the phase word selects never marks the output stale | the map bench (map_bench) |
 
-Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, and the power-on state of the shifters.
+Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, the power-on state of the shifters, and the model's largest step.
+
+signoff/pending holds one item that is not a row: the make targets that would record the model's steps at 1.8, 2.1 and 2.4 GHz with the 2.1 GHz table, a table trimmed at typ held against the other corners, and a longer mismatch run are not built yet.
 
 ## Run times
 
-Every bank state's operating point still goes through gmin stepping (doc/failures.rst, F-20). One operating point takes about 189 iterations at typ and 202 at fast_cold (eight states of the trim deck on the extracted banks), at about 4 ms an iteration. Inside the CI run, with eight runs sharing the eight cores, one run of each bench took:
+Every bank state's operating point still goes through gmin stepping, because the shifter latches do not converge from ngspice's junction guess and a guess taken from the bank word would need a fresh parse of every state (doc/failures.rst, F-20). The sweep now skips the direct attempt and starts the stepping at 3.3e-5 S (F-29), which cut the iterations of a full 256-state trim run from 45,447 to 38,648 at typ (150 a state) and from 47,504 to 27,945 at fast_cold (109 a state), at about 4 ms an iteration. Inside the CI run of commit d3ce694, with eight runs sharing the eight cores, one run of each bench took this wall time:
 
 | Bench | typ | fast_cold |
 |---|---|---|
-| sparams (256 states, 13 frequencies) | 233 s | 266 s |
-| trim (256 states at 2.1 GHz, one part) | 229 s | 262 s |
-| iip3 (two states, 120 ns each at a fixed 10 ps step) | 351 s | 385 s |
-| settle | 31 s | 37 s |
-| function (720 ns, with the map in d_cosim) | 1,432 s | more than 1,800 s (2,483 s alone) |
+| sparams (256 states, 13 frequencies) | 211 s | 166 s |
+| trim (256 states at 2.1 GHz, one part) | 204 s | 157 s |
+| iip3 (two states, 120 ns each at a fixed 10 ps step) | 332 s | 364 s |
+| settle | 28 s | |
+| function (720 ns at a 10 ps step, with the map in d_cosim) | 990 s | 1,018 s |
+| model (block runs, 256-state reference, model in Icarus) | 204 s | 125 s |
+| map_flow (stock flow to the merged GDS, timing at two corners, DRC) | 1,813 CPU s | |
+| quiescent with the map's routed power (the flow again, to the routed design) | 1,909 CPU s | |
 
-The whole CI run took 5,192 s (1 h 27 min) of wall time on 8 cores and 31,552 s of CPU time (30,429 s user and 1,123 s system, the shell and every child). The 84 trim runs alone took 22,413 s of it. On 2 cores the run would need at least 15,800 s (4.4 hours), far over CI's 120 minutes, and on 8 cores it misses the 30 minutes aimed at. That run ended SIGNOFF FAIL on two items, both mended since: one state of one slow_cold mismatch sample failed its operating point (trim now runs such a state again from node sets taken from its bank word, F-28), and the function runs at slow_cold and fast_cold passed the 30-minute limit of a run (the function and iip3 benches now allow 60). The mended trim bench was run again on that sample's own header and netlist from the CI run: state 28 failed as before, converged on its second run without gmin stepping, and the sample's largest step came to 0.7475 deg, and the function bench was run again at slow_cold and fast_cold with the new allowance (fast_cold finished in 2,483 s, slow_cold had not finished after 50 minutes). The whole CI run was not repeated.
+The 84 trim runs took 31 minutes of the run's wall time. The whole CI run took 4,339 s (1 h 12 min) of wall time on 8 cores and 27,140 s of CPU time (25,806 s user and 1,334 s system, the shell and every child), and ended with every configuration SIGNOFF PASS. On 2 cores it would need at least 13,570 s (3.8 hours), so it does not fit CI's 120 minutes there, and on 8 cores it misses the 30 minutes aimed at. The trim runs are about half of the CPU time, and the map's flow runs twice (once for its own bench and once for the quiescent figure), which costs about 1,900 CPU seconds that one shared routed design would save.
+
+The CI run before it, of commit 372d3e0, took 21,150 s of CPU time and 1 h 14 min of wall time with other work sharing the machine, and ended SIGNOFF FAIL: every function run stopped at 515 ns (F-31).
 
 ## References
 
