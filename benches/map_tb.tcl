@@ -44,62 +44,15 @@ foreach path [list $rtl $bench $model $python] {
     }
 }
 
-# Write a block deck of the model with this corner's header and netlist
-proc block_deck {name} {
-    global root dir env
-    set source [file join $root benches model_$name.sp]
-    if {![file exists $source]} {
-        stop "[file tail $source] is missing"
-    }
-    set file [open $source]
-    set template [read $file]
-    close $file
-    set title_end [string first "\n" $template]
-    set deck [string range $template 0 $title_end]
-    append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-    append deck [string range $template [expr {$title_end + 1}] end]
-    set file [open [file join $dir blocks $name.sp] w]
-    puts -nonewline $file $deck
-    close $file
-}
-
-# Run a block deck and refuse any error in its log
-proc block_run {name outputs} {
-    global dir
-    set blocks [file join $dir blocks]
-    run "simulating the $name block for the model" [file join $blocks $name.log] ngspice -b $name.sp
-    set file [open [file join $blocks $name.log]]
-    set text [read $file]
-    close $file
-    set reported [regexp -all -inline -line {^.*(?:Error|error:|Timestep too small).*$} $text]
-    if {[llength $reported]} {
-        stop "the $name block reported: [lindex $reported 0] (see $blocks/$name.log)"
-    }
-    foreach output $outputs {
-        if {![file exists [file join $blocks $output]]} {
-            stop "the $name block wrote no $output (see $blocks/$name.log)"
-        }
-    }
-}
-
 # Make the model's parameters from block runs at this corner
-file mkdir [file join $dir blocks]
-block_deck bank
-block_deck coil
-set bank_outputs {bank_off.s2p}
-for {set bit 0} {$bit < 8} {incr bit} {
-    lappend bank_outputs bank_bit$bit.s2p
+source [file join $root benches model_blocks.tcl]
+if {[catch {model_parameters $root $dir $python} result]} {
+    stop $result
 }
-cd [file join $dir blocks]
-block_run bank $bank_outputs
-block_run coil {coil.s2p}
-cd $root
-set params [file join $dir model_params.txt]
-run "reducing the block runs to the model's parameters" [file join $dir model_params.log] \
-    $python -m vernier_rf.model parameters [file join $dir blocks] $params
-if {![file exists $params]} {
-    stop "no model parameters were written to $params"
-}
+lassign $result params reduction
+set file [open [file join $dir model_params.log] w]
+puts $file $reduction
+close $file
 
 # Sweep the model over every bank word at 2.1 GHz
 cd $dir

@@ -3,9 +3,8 @@
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 set python [file join $root build venv bin python]
-set blocks [file join $dir blocks]
 set reference [file join $dir reference]
-file mkdir $blocks $reference
+file mkdir $reference
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -18,61 +17,13 @@ proc need {path} {
     }
 }
 
-# Write a block deck with the corner's header and netlist after its title
-proc block_deck {name} {
-    global root blocks env
-    set source [file join $root benches model_$name.sp]
-    need $source
-    set file [open $source]
-    set template [read $file]
-    close $file
-    set title_end [string first "\n" $template]
-    set deck [string range $template 0 $title_end]
-    append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-    append deck [string range $template [expr {$title_end + 1}] end]
-    set file [open [file join $blocks $name.sp] w]
-    puts -nonewline $file $deck
-    close $file
+# Run the bank and coil blocks and reduce them to the model's parameters
+source [file join $root benches model_blocks.tcl]
+if {[catch {model_parameters $root $dir $python} result]} {
+    fail $result
 }
-
-# Run a block deck and refuse any error in its log
-proc block_run {name outputs} {
-    global blocks
-    puts "model: running the $name block"
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        fail "ngspice failed on the $name block: $message (see $blocks/$name.log)"
-    }
-    set file [open $name.log]
-    set text [read $file]
-    close $file
-    set reported [regexp -all -inline -line {^.*(?:Error|error:|Timestep too small).*$} $text]
-    if {[llength $reported]} {
-        fail "the $name block reported: [lindex $reported 0] (see $blocks/$name.log)"
-    }
-    foreach output $outputs {
-        need [file join $blocks $output]
-    }
-}
-
-# Run the bank and coil blocks at this corner
-block_deck bank
-block_deck coil
-cd $blocks
-set bank_outputs {bank_off.s2p}
-for {set bit 0} {$bit < 8} {incr bit} {
-    lappend bank_outputs bank_bit$bit.s2p
-}
-block_run bank $bank_outputs
-block_run coil {coil.s2p}
-cd $root
-
-# Reduce the block runs to the model's parameters
-set parameters [file join $dir model_params.txt]
-if {[catch {exec $python -m vernier_rf.model parameters $blocks $parameters 2>@1} output]} {
-    fail "parameter reduction failed: $output"
-}
+lassign $result parameters output
 puts $output
-need $parameters
 
 # Run the transistor reference and its table through the trim bench
 # The trim bench works in its own folder, so its state files stand alone.
