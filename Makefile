@@ -12,12 +12,13 @@ SIM := signoff sim $(CONFIG)
 LEAVES := shifter bank_end bank_mid
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RECORDS := build/records
+comma := ,
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all install netlists cosim extracted bits shifter powerseq crossings iip3slope onset quiescent characterise test signoff clean
+.PHONY: all install netlists cosim osdi map extracted model_records bits shifter powerseq crossings iip3slope onset quiescent characterise test signoff clean
 
-all: netlists cosim layout extracted
+all: netlists cosim osdi layout extracted map
 
 # Install the packages that the build and the benches use
 # The Python packages go into a virtual environment, because a system Python
@@ -44,6 +45,23 @@ cosim: build/cosim/vernier_map.vvp
 build/cosim/vernier_map.vvp: rtl/vernier_map.sv benches/map_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ benches/map_cosim.sv rtl/vernier_map.sv
+
+# Route the calibration map once through the stock flow, to the merged GDS;
+# the map_flow and quiescent benches read the routed design in build/flow
+MAP_ROUTED := build/flow/results/ihp-sg13g2/vernier_map/base/6_final.odb
+MAP_FLOW_INPUTS := $(addprefix flow/,config.mk constraint.sdc clock_gate.v clock_gate.tcl pins.tcl \
+	place_gates.tcl make_tracks.tcl fastroute.tcl cts_nets.tcl run_flow.tcl route_map.tcl)
+map: $(MAP_ROUTED)
+
+$(MAP_ROUTED): rtl/vernier_map.sv $(MAP_FLOW_INPUTS)
+	tclsh flow/route_map.tcl build/flow
+
+# Compile the state sweeps' initial guess for ngspice
+osdi: build/osdi/word_guess.osdi
+
+build/osdi/word_guess.osdi: benches/word_guess.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
 
 # Extract each drawn bank, then merge its parallel fingers for the vernier's runs
 EXTRACTED := build/extracted
@@ -132,6 +150,24 @@ characterise: all
 	$(PYTHON) -m vernier_rf.plots build/signoff/vernier.sim.sparams/spec/sparams/typ \
 		build/signoff/vernier.sim.trim/spec/trim/typ doc/plots
 	cat $(RECORDS)/*_typ.txt
+
+# Records of the real-number model, outside CI: each corner's steps at 1.8,
+# 2.1 and 2.4 GHz with its own 2.1 GHz table, the typical table held at every
+# corner, and 200 mismatch parts at typ and at slow_cold, each with its table
+MODEL_RECORDS := build/model_records
+MODEL_CORNERS := typ slow_hot slow_cold fast_cold
+model_records: all
+	@mkdir -p $(RECORDS)
+	signoff sim records/model.toml model_record --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) \
+		--samples 0 --out $(MODEL_RECORDS)/corners > $(RECORDS)/model_corners.txt \
+		|| { cat $(RECORDS)/model_corners.txt; exit 1; }
+	cat $(RECORDS)/model_corners.txt
+	$(PYTHON) -m vernier_rf.records held $(MODEL_RECORDS)/corners/spec/model_record/typ/trim_table.hex \
+		$(MODEL_CORNERS:%=$(MODEL_RECORDS)/corners/spec/model_record/%) > $(RECORDS)/model_held_typ_table.txt
+	cat $(RECORDS)/model_held_typ_table.txt
+	signoff sim records/model.toml model_record --out $(MODEL_RECORDS)/mismatch > $(RECORDS)/model_mismatch.txt \
+		|| { cat $(RECORDS)/model_mismatch.txt; exit 1; }
+	cat $(RECORDS)/model_mismatch.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -55,32 +55,21 @@ puts $file $reduction
 close $file
 
 # Sweep the model over every bank word at 2.1 GHz
-cd $dir
-run "compiling the model sweep" [file join $dir compile_sweep.log] \
-    iverilog -g2012 -s model_sweep -o model_sweep.vvp $bench $model
+puts "map_tb: sweeping 256 bank words through the model"
 set phases [file join $dir model_phases.txt]
-set output [run "sweeping 256 bank words through the model" [file join $dir model_sweep.log] \
-    vvp -n model_sweep.vvp +model_params=$params +sweep_out=$phases]
-refuse_reports $output [file join $dir model_sweep.log]
+if {[catch {
+    set image [model_sweep_compile $root $dir]
+    model_sweep_run $image $params 2.1e9 $phases [file join $dir model_sweep.log]
+} message]} {
+    stop $message
+}
 
 # Search the trim table as production does
-# The model's phase_deg is already a lag in [0, 360), so each word's lag is
-# taken relative to bank word 0 and kept within half a turn of it.
-set search {
-import sys
-import numpy as np
-from vernier_rf.trim import largest_step, linear_map, search_table, write_hex
-words, phases = np.loadtxt(sys.argv[1], unpack=True)
-if len(words) != 256 or not np.array_equal(words, np.arange(256)) or not np.all(np.isfinite(phases)):
-    sys.exit(f"{sys.argv[1]}: expected the finite phases of bank words 0 to 255")
-lags = np.mod(phases - phases[0] + 180.0, 360.0) - 180.0
-table, step = search_table(lags)
-write_hex(sys.argv[2], table)
-print(f"map_tb: trim table from the model, largest step {step:.4f} deg, reset table {largest_step(lags[linear_map()]):.4f} deg")
-}
 set table [file join $dir trim_table.hex]
 cd $root
-puts [run "searching the trim table" [file join $dir trim_search.log] $python -c $search $phases $table]
+set output [run "searching the trim table" [file join $dir trim_search.log] \
+    $python -m vernier_rf.records table $phases $table]
+puts "map_tb: $output"
 
 # Run the map bench
 cd $dir

@@ -69,3 +69,37 @@ proc model_parameters {root dir python} {
     }
     return [list $parameters $output]
 }
+
+# Compile the model sweep of tb/map_tb.sv into a folder
+proc model_sweep_compile {root dir} {
+    set image [file join $dir model_sweep.vvp]
+    set log [file join $dir compile_sweep.log]
+    set status [catch {exec iverilog -g2012 -s model_sweep -o $image \
+        [file join $root tb map_tb.sv] [file join $root model vernier_model.sv] 2>@1} output]
+    set file [open $log w]
+    puts $file $output
+    close $file
+    if {$status} {
+        error "compiling the model sweep failed (see $log)"
+    }
+    return $image
+}
+
+# Sweep the model over every bank word at one frequency into a phase file
+# An error, or a warning that the run printed and survived, raises an error.
+proc model_sweep_run {image params hertz phases log} {
+    set status [catch {exec vvp -n $image +model_params=$params +frequency=$hertz \
+        +sweep_out=$phases 2>@1} output]
+    set file [open $log w]
+    puts $file $output
+    close $file
+    if {$status} {
+        error "the model sweep at $hertz Hz failed (see $log)"
+    }
+    if {[regexp -line {^(?:ERROR|FATAL|WARNING|error|warning).*$} $output line]} {
+        error "the model sweep at $hertz Hz reported: $line (see $log)"
+    }
+    if {![file exists $phases]} {
+        error "the model sweep at $hertz Hz wrote no [file tail $phases] (see $log)"
+    }
+}

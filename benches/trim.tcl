@@ -25,6 +25,12 @@ puts -nonewline $file $deck
 close $file
 
 # Run the 256 states
+# ngspice frees and again takes large blocks of memory around every analysis,
+# and glibc handed them back to the kernel each time, so every state paid for
+# freshly zeroed pages. Keeping them in the process halves the sweep's time
+# and leaves every state file the same (doc/failures.rst, F-33).
+set env(MALLOC_MMAP_THRESHOLD_) 268435456
+set env(MALLOC_TRIM_THRESHOLD_) 268435456
 puts "trim: simulating 256 bank states at 2.1 GHz in $dir"
 cd $dir
 if {[catch {exec ngspice -b trim.sp > trim.log 2>@1} message]} {
@@ -32,7 +38,7 @@ if {[catch {exec ngspice -b trim.sp > trim.log 2>@1} message]} {
     exit 1
 }
 
-# Find the states whose operating point failed
+# Every state must have converged
 proc errors {path} {
     set file [open $path]
     set text [read $file]
@@ -46,65 +52,18 @@ for {set word 0} {$word < 256} {incr word} {
     }
 }
 set reported [errors trim.log]
-if {[llength $reported] && ![llength $missing]} {
-    puts stderr "trim: ngspice reported: [lindex $reported 0] (see $dir/trim.log)"
+if {[llength $reported] || [llength $missing]} {
+    puts stderr "trim: [llength $missing] states have no S-parameters; ngspice reported: [lindex $reported 0] (see $dir/trim.log)"
     exit 1
 }
 
-# Run each failed state again from a guess of every shifter node
-# Gmin and source stepping can both fail on one state of a mismatch sample.
-# Node sets for the word's levels let it converge directly, but ngspice reads
-# them only when it parses, so each such state gets a deck of its own.
-set levels {
-    db {vdd 0}  cb {0 vdd}  x {vddh 0}  xb {0 vddh}  y1 {0 vddh}
-    pull_up {vddh 0}  pull_up_stack {0 0}  pull_down {vddh 0}
-    pull_down_stack {vddh vddh}  up_on {0 vddh}  down_off {0 vddh}
-}
-proc level {name} {
-    return [expr {$name eq "0" ? "0" : "\{$name\}"}]
-}
-# Replace a line of the deck, refusing one that is not there
-proc replace {text from to} {
-    if {[string first $from $text] < 0} {
-        puts stderr "trim: '[string trim $from]' is missing from the deck"
-        exit 1
-    }
-    return [string map [list $from $to] $text]
-}
-if {[llength $missing] > 8} {
-    puts stderr "trim: [llength $missing] states failed, too many to run again (see $dir/trim.log)"
+set log_text [exec cat trim.log]
+if {[regexp -line {^Total iterations = ([0-9]+)} $log_text -> iterations]} {
+    set stepped [regexp -all -line {^Note: Starting (?:dynamic gmin|source) stepping} $log_text]
+    puts "note: $iterations Newton iterations over the 257 operating points; $stepped stepping runs (gmin or source)"
+} else {
+    puts stderr "trim: no iteration count in trim.log"
     exit 1
-}
-foreach word $missing {
-    puts "trim: state $word failed ([lindex $reported 0]), running it again from a guess of its nodes"
-    set single $deck
-    set guess ""
-    for {set bit 0} {$bit < 8} {incr bit} {
-        set on [expr {($word >> $bit) & 1}]
-        append guess ".nodeset"
-        dict for {node pair} $levels {
-            append guess " v(xdut.xshift$bit.$node)=[level [lindex $pair $on]]"
-        }
-        append guess " v(xdut.g$bit)=[level [lindex {0 vddh} $on]] v(xdut.c$bit)=[level [lindex {vdd 0} $on]]\n"
-        set single [replace $single "vbit$bit n$bit 0 dc 0\n" "vbit$bit n$bit 0 dc [level [lindex {0 vdd} $on]]\n"]
-    }
-    set single [replace $single "let word = 0\n" "let word = $word\n"]
-    set single [replace $single "while word < 256" "while word < [expr {$word + 1}]"]
-    set single [replace $single ".control\n" "$guess.control\n"]
-    # With the node sets the direct attempt converges, so it is not skipped
-    set single [replace $single ".options noopiter " ".options "]
-    set file [open trim_$word.sp w]
-    puts -nonewline $file $single
-    close $file
-    if {[catch {exec ngspice -b trim_$word.sp > trim_$word.log 2>@1} message]} {
-        puts stderr "trim: ngspice failed on state $word: $message (see $dir/trim_$word.log)"
-        exit 1
-    }
-    set again [errors trim_$word.log]
-    if {[llength $again] || ![file exists [format state_%03d.s2p $word]]} {
-        puts stderr "trim: state $word failed again: [lindex $again 0] (see $dir/trim_$word.log)"
-        exit 1
-    }
 }
 
 # Search the table and print the steps

@@ -143,10 +143,10 @@ F-20 No bank state's operating point converges without gmin stepping
    at typ, 176 at fast_cold). The four corners together cost about the same
    as with the first shifter.
 
-   Not fixed. ngspice restarts every operating point from its junction guess
-   (a previous solution is never reused), so a sweep that starts each state
-   from the last one cannot be written as a deck. The CI run time is
-   recorded in the README.
+   Not fixed here. ngspice restarts every operating point from its junction
+   guess (a previous solution is never reused), so a sweep that starts each
+   state from the last one cannot be written as a deck. F-32 gives the guess
+   without a new parse.
 
 F-21 The midscale step drew 319 mA from vddh at fast_cold
    The last stages of the gate line (340 and 90 um) had no break-before-make
@@ -257,3 +257,41 @@ F-31 Every function run stopped at 515 ns with trtol set back to 7
    slow_cold stopped while fast_cold went through. With the
    default trtol of 1 the deck passed 540 ns at typ, slow_cold and fast_cold,
    so xtrtol is no longer set.
+
+F-32 Every state's operating point went through gmin stepping (F-20 mended)
+   The guess of F-20, which converged a state directly in 9 iterations, needs
+   the node sets to change with the word, and ngspice reads node sets only
+   when it parses. The state sweeps now place a small Verilog-A element
+   (benches/word_guess.va, compiled by OpenVAF) on each of a shifter's
+   eleven inner nodes and on its g and c lines. On the first Newton
+   iteration of an operating point, where ngspice flags initial limiting,
+   it pulls its node to the level that the bit's logic source gives; on
+   every later iteration and in the small-signal analysis it carries no
+   current, so the converged point is the circuit's own. The guess is linear
+   in the bit source, which alter sets before the analysis, so it follows
+   the word without a new parse. The direct attempt is no longer skipped.
+   Every state of the trim deck at typ, fast_cold, slow_hot and slow_cold
+   sample 16 (12 to 24 states each) then converged directly, and over the
+   256 states at typ the sweep took 2,054 iterations (8 an operating point,
+   against 150) and 31 s instead of 204 s. The S-parameter files were the
+   same to the printed digit: all 256 at typ, and 3,463 of fast_cold and its
+   mismatch samples compared with the CI run of ff7c954. The rerun of a
+   failed state from node sets in a deck of its own (F-28) is gone, as the
+   sweep itself now starts every state from that guess; a state that still
+   fails stops the bench. What remains of a state's 0.12 s is ngspice's own
+   work around each analysis, about 90 ms, which neither KLU nor an ac in
+   place of the sp analysis changed.
+
+F-33 A third of each sweep's time went to the kernel
+   With every state converging directly (F-32), a 256-state trim run at
+   typ still took about 31 s, of which 9 s was system time. A profile showed
+   page faults and the zeroing of fresh pages: ngspice frees and again
+   allocates large blocks around every analysis, and glibc returned them to
+   the kernel each time. Neither KLU nor an ac analysis in place of the sp
+   one changed the time. trim.tcl now runs ngspice with glibc's mmap and
+   trim thresholds at 256 MiB (MALLOC_MMAP_THRESHOLD_,
+   MALLOC_TRIM_THRESHOLD_), so the blocks stay in the process: 64 states
+   took 7.0 s instead of 13.0 s (0.16 s of system time instead of 3.3 s),
+   with 80 MB at most and every state file the same. The transient
+   function deck gained nothing from it (50 s and 55 s for its first 40 ns),
+   so it is set for the sweep alone.

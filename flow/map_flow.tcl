@@ -5,13 +5,11 @@ source [file join [file dirname [info script]] run_flow.tcl]
 if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
   fail "SIGNOFF_DIR is not set"
 }
-set work [file join $env(SIGNOFF_DIR) map_flow]
-set results [results_dir $work]
-set reports [file join $work reports ihp-sg13g2 vernier_map base]
-set logs [file join $work logs ihp-sg13g2 vernier_map base]
-
-# Run the flow to the merged GDS
-run_flow $work finish
+# The map routed by make map, through the stock flow to the merged GDS
+set flow [routed_map]
+set results [results_dir $flow]
+set logs [file join $flow logs ihp-sg13g2 vernier_map base]
+set work $env(SIGNOFF_DIR)
 
 # Time the routed block at each corner alone, on the flow's extraction
 set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib]
@@ -69,7 +67,7 @@ set die_area [read_number $text map_die_um2 timing_fast.log]
 set cells [read_number $text map_cells timing_fast.log]
 puts "note: violations count $route_errors left by the detailed router, $antenna_nets antenna nets and $drc_errors KLayout DRC markers (density rules left to the chip)"
 puts "note: area_um2 is the core area; the die is $die_area um2 with the power ring"
-puts "note: $cells cells without fillers; flow and timing took [child_cpu_seconds] CPU seconds"
+puts "note: $cells cells without fillers; the flow ran in make map, and timing and DRC here took [child_cpu_seconds] CPU seconds"
 puts "slack_slow_ns = [dict get $slack slow]"
 puts "slack_fast_ns = [dict get $slack fast]"
 puts "violations = [expr {$route_errors + $antenna_nets + $drc_errors}]"

@@ -23,9 +23,9 @@ if {$env(SIGNOFF_CORNER) ne "typ"} {
   exit 0
 }
 
-# Route the map in this run's own folder
-set work [file join $env(SIGNOFF_DIR) map_flow]
-run_flow $work route
+# The map routed by make map; the extraction and reports go in this run's folder
+set flow [routed_map]
+set work $env(SIGNOFF_DIR)
 
 # Extract the routed map and report its power with the clock running
 set volts 1.2
@@ -34,7 +34,7 @@ set liberty [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib sg13g2_stdcell_t
 puts "reporting the routed map's power at typ"
 set text [run_openroad [file normalize flow/map_power_report.tcl] [file join $work power.log] [list \
   MAP_LIBERTY $liberty \
-  MAP_ODB [file join [results_dir $work] 5_route.odb] \
+  MAP_ODB [file join [results_dir $flow] 5_route.odb] \
   MAP_SDC [file normalize flow/constraint.sdc] \
   MAP_RCX_RULES [file join $env(FLOW_HOME) platforms ihp-sg13g2 rcx_patterns.rules] \
   MAP_SPEF [file join $work 5_route.spef] \
@@ -52,6 +52,6 @@ puts [format "note: iq_map_ua is report_power on the routed map at typical Liber
 clk at 50 MHz and every other input static (cells %.3f uA, of which leakage %.3f uA), plus %.1f fF of clk net\
 switched at 50 MHz (%.3f uA)" [expr {$cells_w / $volts * 1e6}] [expr {$leakage_w / $volts * 1e6}] \
   [expr {$clock_net_f * 1e15}] [expr {$clock_net_w / $volts * 1e6}]]
-puts "note: iq_total_ua is iq_transistor_ua from the deck plus iq_map_ua; flow and report took [child_cpu_seconds] CPU seconds"
+puts "note: iq_total_ua is iq_transistor_ua from the deck plus iq_map_ua; the flow ran in make map, and the extraction and report here took [child_cpu_seconds] CPU seconds"
 puts [format "iq_map_ua = %.4f" $map_ua]
 puts [format "iq_total_ua = %.4f" $total_ua]

@@ -50,6 +50,17 @@ proc results_dir {work} {
   return [file join $work results ihp-sg13g2 vernier_map base]
 }
 
+# Return the work folder of the map that make map routed, or stop
+proc routed_map {} {
+  set work [file normalize build/flow]
+  foreach name {5_route.odb 6_final.odb 6_final.spef 6_final.gds} {
+    if {![file exists [file join [results_dir $work] $name]]} {
+      fail "$name of the routed map is missing from [results_dir $work]; make map builds it"
+    }
+  }
+  return $work
+}
+
 # Run an OpenROAD script on one thread with extra environment, and return its output
 proc run_openroad {script log settings} {
   global env

@@ -315,6 +315,9 @@ module model_sweep;
         int file;
         if (!$value$plusargs("sweep_out=%s", path))
             $fatal(1, "model_sweep: no +sweep_out=PATH given");
+        // 2.1 GHz, the trim frequency, unless +frequency=HZ is given
+        if ($test$plusargs("frequency=") && !$value$plusargs("frequency=%f", frequency))
+            $fatal(1, "model_sweep: +frequency= is not a number");
         file = $fopen(path, "w");
         if (file == 0)
             $fatal(1, "model_sweep: cannot write %s", path);
