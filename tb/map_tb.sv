@@ -324,7 +324,7 @@ module model_sweep;
         for (int word = 0; word < 256; word++) begin
             bank = word[7:0];
             #10;
-            $fdisplay(file, "%0d %.9f", word, phase_deg);
+            $fdisplay(file, "%0d %.9f %.9f %.9f %.9f", word, phase_deg, loss_db, return_in_db, return_out_db);
         end
         $fclose(file);
         $display("model_sweep: 256 bank words at %.3f GHz written to %s", frequency / 1.0e9, path);

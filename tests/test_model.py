@@ -130,8 +130,9 @@ def test_agreement_wraps_and_counts_the_offset():
     assert figures["loss_err_max_db"] == pytest.approx(0.3)
 
 
-def write_run(path, table, lags, losses):
-    path.write_text("".join(f"{entry} {word} {lags[entry]:.6f} {losses[entry]:.6f} 20.0 20.0\n" for entry, word in enumerate(table)))
+def write_sweep(path, lags, losses):
+    """A model sweep over every bank word, as tb/map_tb.sv's model_sweep writes it."""
+    path.write_text("".join(f"{word} {lags[word]:.6f} {losses[word]:.6f} 20.0 20.0\n" for word in range(len(lags))))
 
 
 def test_compare_against_the_states(tmp_path, trim_dir, capsys):
@@ -140,24 +141,40 @@ def test_compare_against_the_states(tmp_path, trim_dir, capsys):
     losses = -20 * np.log10(np.abs(s21))
     table, _ = search_table(lags)
     write_hex(trim_dir / "trim_table.hex", table)
-    run = tmp_path / "run.txt"
-    write_run(run, table, lags[table] + 0.25, losses[table])
+    run = tmp_path / "sweep.txt"
+    write_sweep(run, lags + 0.25, losses)
     assert main(["compare", str(trim_dir), str(run)]) == 0
     out = capsys.readouterr().out
     assert "rms_err_deg = 0.25000" in out and "max_err_deg = 0.25000" in out
     assert "loss_err_max_db = 0.00000" in out
 
-    # A run on other bank words is refused
-    table[5], table[6] = table[6], table[5]
-    write_run(run, table, lags[table], losses[table])
-    assert main(["compare", str(trim_dir), str(run)]) == 1
-    assert "entry 5: the model ran bank word" in capsys.readouterr().err
+    # Only the words of the table count: an error off the table is not read
+    off_table = sorted(set(range(256)) - set(table))[0]
+    shifted = lags + 0.25
+    shifted[off_table] += 5.0
+    write_sweep(run, shifted, losses)
+    assert main(["compare", str(trim_dir), str(run)]) == 0
+    assert "max_err_deg = 0.25000" in capsys.readouterr().out
+
+    # and one on the table is
+    shifted[table[5]] += 5.0
+    write_sweep(run, shifted, losses)
+    assert main(["compare", str(trim_dir), str(run)]) == 0
+    assert "max_err_deg = 5.25000" in capsys.readouterr().out
 
 
 def test_short_model_run_is_refused(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("".join(f"{word} 1.0 1.0 20.0 20.0\n" for word in range(255)))
+    with pytest.raises(ValueError, match="255 bank words, expected 256"):
+        read_model_run(path)
+
+
+def test_old_model_run_format_is_refused(tmp_path):
+    # Six fields a line, an entry and its bank word first, is not a sweep
     path = tmp_path / "run.txt"
-    path.write_text("".join(f"{entry} {entry} 1.0 1.0 20.0 20.0\n" for entry in range(127)))
-    with pytest.raises(ValueError, match="127 entries, expected 128"):
+    path.write_text("".join(f"{entry} {entry} 1.0 1.0 20.0 20.0\n" for entry in range(256)))
+    with pytest.raises(ValueError, match="6 fields, expected 5"):
         read_model_run(path)
 
 

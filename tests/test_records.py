@@ -15,7 +15,7 @@ from vernier_rf.trim import largest_step
 def write_sweep(path, lags, offset=10.0):
     """A model sweep file: the model prints each word's lag in [0, 360)."""
     phases = np.mod(offset + np.asarray(lags, dtype=float), 360.0)
-    path.write_text("".join(f"{word} {phase:.9f}\n" for word, phase in enumerate(phases)))
+    path.write_text("".join(f"{word} {phase:.9f} 2.0 15.0 15.0\n" for word, phase in enumerate(phases)))
 
 
 def write_run(directory, slopes):
@@ -69,11 +69,11 @@ def test_bad_sweep_is_refused(tmp_path, cut):
     if cut == "short":
         lines = lines[:-1]
     elif cut == "garbled":
-        lines[7] = "7 x.5"
+        lines[7] = "7 x.5 2.0 15.0 15.0"
     elif cut == "order":
         lines[3], lines[4] = lines[4], lines[3]
     else:
-        lines[9] = "9 nan"
+        lines[9] = "9 nan 2.0 15.0 15.0"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(InputError):
         read_lags(path)

@@ -8,7 +8,7 @@ import skrf
 
 from .inputs import InputError
 from .sparams import GRID_HZ, check_finite, loss_db, phase_lag_deg
-from .states import read_states
+from .states import STATES, read_states
 from .touchstone import TouchstoneError, read_s2p
 from .trim import ENTRIES, TRIM_GRID_HZ, TRIM_HZ
 
@@ -125,8 +125,12 @@ def model_s(table, word, frequency):
     return skrf.network.a2s(abcd[None], Z0)[0]
 
 
-def read_model_run(path, entries=ENTRIES):
-    """Bank words, phases and losses of a model run, one line per table entry."""
+def read_model_run(path, words=STATES):
+    """Phase lag and loss of every bank word from a model sweep (tb/map_tb.sv, model_sweep).
+
+    Each line holds a word, its phase_deg (a lag in [0, 360)), loss_db and
+    the two return losses.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -137,8 +141,8 @@ def read_model_run(path, entries=ENTRIES):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 6:
-            raise InputError(path, f"{len(fields)} fields, expected 6", number)
+        if len(fields) != 5:
+            raise InputError(path, f"{len(fields)} fields, expected 5", number)
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -146,12 +150,12 @@ def read_model_run(path, entries=ENTRIES):
         if not np.all(np.isfinite(values)):
             raise InputError(path, "non-finite value", number)
         rows.append(values)
-    if len(rows) != entries:
-        raise InputError(path, f"{len(rows)} entries, expected {entries}")
+    if len(rows) != words:
+        raise InputError(path, f"{len(rows)} bank words, expected {words}")
     rows = np.array(rows)
-    if not np.array_equal(rows[:, 0], np.arange(entries)):
-        raise InputError(path, "entries out of order")
-    return rows[:, 1].astype(int), rows[:, 2], rows[:, 3]
+    if not np.array_equal(rows[:, 0], np.arange(words)):
+        raise InputError(path, "bank words out of order")
+    return rows[:, 1], rows[:, 2]
 
 
 def read_table(path, entries=ENTRIES):
@@ -202,11 +206,10 @@ def main_parameters(blocks, output):
 
 
 def main_compare(reference, model_run):
+    """The model against the transistors along the reference's trim table."""
     table = read_table(Path(reference) / "trim_table.hex")
-    words, model_lag, model_loss = read_model_run(model_run)
-    if list(words) != table:
-        first = next(entry for entry in range(len(table)) if words[entry] != table[entry])
-        raise ValueError(f"entry {first}: the model ran bank word {words[first]}, the table holds {table[first]}")
+    lags, losses = read_model_run(model_run)
+    model_lag, model_loss = lags[table], losses[table]
     print(f"reading the transistor states in {reference}", file=sys.stderr)
     s21 = read_states(reference, TRIM_GRID_HZ)[table, 0, 1, 0]
     return agreement(model_lag, phase_lag_deg(s21[:, None])[:, 0], model_loss, loss_db(s21))
@@ -214,7 +217,7 @@ def main_compare(reference, model_run):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    usage = "usage: python -m vernier_rf.model parameters BLOCKS OUTPUT | compare REFERENCE MODEL_RUN"
+    usage = "usage: python -m vernier_rf.model parameters BLOCKS OUTPUT | compare REFERENCE MODEL_SWEEP"
     if len(argv) != 3 or argv[0] not in ("parameters", "compare"):
         print(usage, file=sys.stderr)
         return 2

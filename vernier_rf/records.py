@@ -6,34 +6,21 @@ from pathlib import Path
 import numpy as np
 
 from .inputs import InputError
-from .model import read_table
+from .model import read_model_run, read_table
 from .trim import largest_step, linear_map, search_table, write_hex
-
-WORDS = 256
 
 # Frequencies of the record, with the suffix of each phase file
 FREQUENCIES = {"1g8": 1.8e9, "2g1": 2.1e9, "2g4": 2.4e9}
 TABLE_AT = "2g1"
 
 
-def read_lags(path, words=WORDS):
+def read_lags(path):
     """Lag of every bank word relative to word 0, from a model sweep.
 
     The model's phase_deg is a lag in [0, 360), so each word's lag is taken
     relative to word 0 and kept within half a turn of it.
     """
-    path = Path(path)
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except OSError as error:
-        raise InputError(path, f"cannot read ({error.strerror})") from None
-    except ValueError:
-        raise InputError(path, "a field is not a number") from None
-    if rows.shape != (words, 2) or not np.array_equal(rows[:, 0], np.arange(words)):
-        raise InputError(path, f"expected the phases of bank words 0 to {words - 1}")
-    phases = rows[:, 1]
-    if not np.all(np.isfinite(phases)):
-        raise InputError(path, "a phase is not finite")
+    phases, _ = read_model_run(path)
     return np.mod(phases - phases[0] + 180.0, 360.0) - 180.0
 
 
