@@ -50,7 +50,10 @@ Every figure below names its source:
   from block runs on the extracted banks at the same corner.
 
 Unless a table says otherwise, figures come from the CI run of commit 372d3e0
-(a clean clone, `signoff run` on every configuration).
+(a clean clone, `signoff run` on every configuration). The CI run of commit
+59559d3, after the state sweeps were made to converge directly, gave every
+row's worst, least and greatest figure the same to the printed digit as the
+run of commit d3ce694.
 
 Pins
 ----
@@ -588,6 +591,11 @@ package:
 4. Write the 128 entries after every power-up, one clock each with trim_we
    high.
 
+The table is searched at 2.1 GHz, where the step is specified. For a band at
+another frequency, sweep at that frequency in step 1 and keep a table for each
+band (Model records gives the steps at 1.8 and 2.4 GHz with the 2.1 GHz
+table).
+
 Area
 ----
 
@@ -678,3 +686,84 @@ Over all 256 states and 13 frequencies at typ, the model was within 0.0025 deg
 of phase, 0.0014 dB of loss and 0.026 dB of return loss of a sweep of the
 whole vernier (one comparison run beside the CI runs). The model leaves out the shifters' own output impedance, which
 the banks' bias resistors isolate from the RF path.
+
+Model records
+~~~~~~~~~~~~~
+
+`make model_records` runs the model where a transistor sweep would take too
+long (records/model.toml, bench benches/model_record.tcl). Each run makes the
+model's parameters from block runs of the extracted banks at its corner or
+mismatch sample, sweeps the model over the 256 bank words at 1.8, 2.1 and 2.4
+GHz, searches that run's own table at 2.1 GHz and takes the largest step
+along it at each frequency. The figures below are the model's, from one run of
+the target at commit 55bdd2e; the records are in build/records.
+
+Largest step with each corner's own 2.1 GHz table (deg):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.8 GHz
+     - 2.1 GHz
+     - 2.4 GHz
+     - Range at 2.1 GHz
+   * - typ
+     - 0.568
+     - 0.679
+     - 0.848
+     - 66.9 deg
+   * - slow_hot
+     - 0.613
+     - 0.727
+     - 0.897
+     - 71.6 deg
+   * - slow_cold
+     - 0.621
+     - 0.749
+     - 0.950
+     - 73.3 deg
+   * - fast_cold
+     - 0.515
+     - 0.618
+     - 0.765
+     - 61.0 deg
+
+The table trimmed at typ, held at every corner (deg):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.8 GHz
+     - 2.1 GHz
+     - 2.4 GHz
+   * - typ
+     - 0.568
+     - 0.679
+     - 0.848
+   * - slow_hot
+     - 0.613
+     - 0.741
+     - 0.930
+   * - slow_cold
+     - 0.619
+     - 0.756
+     - 0.952
+   * - fast_cold
+     - 0.521
+     - 0.622
+     - 0.763
+
+Over 200 mismatch parts at typ and 200 at slow_cold, each part with its own
+2.1 GHz table, the largest step at 2.1 GHz was 0.673 to 0.686 deg at typ and
+0.742 to 0.753 deg at slow_cold (limit 0.9 deg); at 2.4 GHz with the same
+tables it was 0.843 to 0.855 deg and 0.884 to 0.959 deg. In each part the two
+end banks share one mismatch draw, as the block run holds one bank of each
+kind.
+
+The step limit is specified at 2.1 GHz, where it holds at every corner with
+either table. The step grows with frequency as the line's phase does, and
+with a 2.1 GHz table it passes 0.9 deg at 2.4 GHz at both slow corners. A
+loop that needs the finer step across the band should hold a table for each
+band, each searched from the sweep at its own frequency (Production trim).

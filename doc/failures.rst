@@ -270,10 +270,13 @@ F-32 Every state's operating point went through gmin stepping (F-20 mended)
    current, so the converged point is the circuit's own. The guess is linear
    in the bit source, which alter sets before the analysis, so it follows
    the word without a new parse. The direct attempt is no longer skipped.
-   Every state of the trim deck at typ, fast_cold, slow_hot and slow_cold
-   sample 16 (12 to 24 states each) then converged directly, and over the
-   256 states at typ the sweep took 2,054 iterations (8 an operating point,
-   against 150) and 31 s instead of 204 s. The S-parameter files were the
+   Over the 256 states at typ the sweep took 2,054 iterations (8 an
+   operating point, against 150) and 31 s instead of 204 s, and all 256
+   states of slow_cold sample 16, whose word 28 had failed (F-28), converged
+   directly. In the CI run of commit 59559d3 all 84 trim runs (four corners,
+   each nominal and with 20 mismatch samples) took 166,539 iterations, about
+   7.7 an operating point, and not one operating point went into gmin or
+   source stepping. The S-parameter files were the
    same to the printed digit: all 256 at typ, and 3,463 of fast_cold and its
    mismatch samples compared with the CI run of ff7c954. The rerun of a
    failed state from node sets in a deck of its own (F-28) is gone, as the

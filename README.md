@@ -19,7 +19,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 
 ## Results
 
-Both capacitor banks are drawn and extracted, and every vernier row runs on the extracted banks, with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below come from the CI run of commit d3ce694 described under Run times (a clean clone with an empty HOME), which runs `signoff run` on signoff/vernier.toml (all four corners, 20 mismatch samples for the step row) and on signoff/bank_end.toml and signoff/bank_mid.toml. All three configurations ended SIGNOFF PASS. The datasheet gives every figure by corner.
+Both capacitor banks are drawn and extracted, and every vernier row runs on the extracted banks, with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below come from the CI run of commit 59559d3 described under Run times (a clean clone with an empty HOME), whose figures were the same, to the digits given here, as those of the earlier run of commit d3ce694, which runs `signoff run` on signoff/vernier.toml (all four corners, 20 mismatch samples for the step row) and on signoff/bank_end.toml and signoff/bank_mid.toml. All three configurations ended SIGNOFF PASS. The datasheet gives every figure by corner.
 
 | Row | Limit | Typical | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The map's DRC count leaves out the kit's global density rules, which hold for th
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, Magic, ngspice with its d_cosim and Icarus code models, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout, Tcl, Python 3 with venv and the `signoff` command. `signoff` is the sign-off tool that this project needs: it judges the benches against the specification table, and only a last line that reads SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN, and every open item is listed in signoff/pending with its reason.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, Magic, ngspice with its d_cosim and Icarus code models, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout, Tcl, Python 3 with venv and the `signoff` command. `signoff` is the sign-off tool that this project needs: it judges the benches against the specification table, and only a last line that reads SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN, and every open item is listed in signoff/pending with its reason.
 
 `make install` puts numpy, scikit-rf, matplotlib, pytest and klayout into a virtual environment under build/venv, which every target uses. To install, build and characterise the typical corner:
 
@@ -56,7 +56,7 @@ To run the tests and the whole sign-off, as CI does:
 
     bash .ci/run
 
-The reduction tests alone run with `make test`. The design benches that are not rows, and the records too long for CI, are make targets that write to build/records/:
+`make all` builds the netlists, the map for d_cosim, the state sweeps' initial guess (benches/word_guess.va, compiled by OpenVAF), both bank layouts and their extraction, and the map routed once through the stock flow into build/flow (`make map`), which the map_flow and quiescent benches read. The reduction tests alone run with `make test`. The design benches that are not rows, and the records too long for CI, are make targets that write to build/records/:
 
 | Target | What it runs |
 |---|---|
@@ -68,6 +68,7 @@ The reduction tests alone run with `make test`. The design benches that are not 
 | `make onset` | two-tone drive at 6 and 8 dBm per tone at every corner, and the drive at which a junction starts to conduct |
 | `make iip3slope` | the third-order slope between -10 and 0 dBm per tone at typ |
 | `make layout_plots` | the PNGs of both banks in doc/plots |
+| `make model_records` | the model's steps at 1.8, 2.1 and 2.4 GHz with each corner's 2.1 GHz table, the typical table held at every corner, and 200 mismatch parts at typ and at slow_cold (records/model.toml) |
 
 ## Blocks
 
@@ -143,7 +144,7 @@ Every row holds at every crossing. The least range is 48.3 deg, at ss with bcs p
 
 ## Sign-off and open items
 
-CI installs what it uses, builds the netlists, the map for d_cosim and both bank layouts, runs the reduction tests and then `signoff run` on each configuration in signoff/. Both banks end SIGNOFF PASS, with drc, lvs, pex and their settling row. Four planted faults are patches under tests/faults/, each applied by signoff to a copy of the project:
+CI installs what it uses, runs `make all` (the netlists, the map for d_cosim, the sweeps' initial guess, both bank layouts with their extraction, and the routed map), runs the reduction tests and then `signoff run` on each configuration in signoff/. Both banks end SIGNOFF PASS, with drc, lvs, pex and their settling row. Four planted faults are patches under tests/faults/, each applied by signoff to a copy of the project:
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
@@ -154,26 +155,30 @@ CI installs what it uses, builds the netlists, the map for d_cosim and both bank
 
 Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, the power-on state of the shifters, and the model's largest step.
 
-signoff/pending holds one item that is not a row: the make targets that would record the model's steps at 1.8, 2.1 and 2.4 GHz with the 2.1 GHz table, a table trimmed at typ held against the other corners, and a longer mismatch run are not built yet.
+signoff/pending is empty: every row of the specification runs in CI and is met, and the records too long for CI are built as `make model_records`. The model's records (datasheet, Model records; one run of the target at commit 55bdd2e) give a largest step at 2.1 GHz of 0.618 to 0.749 deg over the four corners with each corner's own table, at most 0.756 deg with the typical table held at every corner, and at most 0.753 deg over 200 mismatch parts at slow_cold, each with its own table. With the 2.1 GHz table the step at 2.4 GHz reaches 0.950 deg at slow_cold, where no row limits it.
 
 ## Run times
 
-Every bank state's operating point still goes through gmin stepping, because the shifter latches do not converge from ngspice's junction guess and a guess taken from the bank word would need a fresh parse of every state (doc/failures.rst, F-20). The sweep now skips the direct attempt and starts the stepping at 3.3e-5 S (F-29), which cut the iterations of a full 256-state trim run from 45,447 to 38,648 at typ (150 a state) and from 47,504 to 27,945 at fast_cold (109 a state), at about 4 ms an iteration. Inside the CI run of commit d3ce694, with eight runs sharing the eight cores, one run of each bench took this wall time:
+Every bank state's operating point now converges directly. ngspice restarts each operating point from its junction guess, from which the shifter latches sent every state into gmin stepping (doc/failures.rst, F-20), and it reads node sets only when it parses. The state sweeps therefore place a small Verilog-A element (benches/word_guess.va, compiled by OpenVAF) on each shifter node and line, which pulls the node to the level that the bit's source gives on the first Newton iteration alone and carries no current afterwards, so the guess follows the word without a new parse and the converged point is the circuit's own (F-32). The trim sweep also keeps glibc from handing large blocks back to the kernel around each analysis, which had cost a third of its time in page faults (F-33). The state files compared with earlier runs were the same to the printed digit.
+
+From the CI run of commit 59559d3 (a clean clone with an empty HOME, eight cores), one run of each bench took this wall time, with eight runs sharing the eight cores:
 
 | Bench | typ | fast_cold |
 |---|---|---|
-| sparams (256 states, 13 frequencies) | 211 s | 166 s |
-| trim (256 states at 2.1 GHz, one part) | 204 s | 157 s |
-| iip3 (two states, 120 ns each at a fixed 10 ps step) | 332 s | 364 s |
-| settle | 28 s | |
-| function (720 ns at a 10 ps step, with the map in d_cosim) | 990 s | 1,018 s |
-| model (block runs, 256-state reference, model in Icarus) | 204 s | 125 s |
-| map_flow (stock flow to the merged GDS, timing at two corners, DRC) | 1,813 CPU s | |
-| quiescent with the map's routed power (the flow again, to the routed design) | 1,909 CPU s | |
+| Newton iterations of one operating point of the sweep | 8.0 (2,054 over 257) | 8.0 (2,056 over 257) |
+| sparams (256 states, 13 frequencies) | 41 s | 35 s |
+| trim (256 states at 2.1 GHz, one part) | 25 s | 25 s |
+| iip3 (two states, 120 ns each at a fixed 10 ps step) | 370 s | 416 s |
+| settle | 34 s | |
+| function (720 ns at a 10 ps step, with the map in d_cosim) | 1,030 s | 997 s |
+| model (block runs, 256-state reference, model in Icarus) | 35 s | 32 s |
+| map_flow (timing at two corners and DRC on the routed map) | 92 s | |
+| quiescent with the map's routed power | 23 s | |
+| the map through the stock flow, once in `make all` | 1,000 s (1,789 CPU s) | |
 
-The 84 trim runs took 31 minutes of the run's wall time. The whole CI run took 4,339 s (1 h 12 min) of wall time on 8 cores and 27,140 s of CPU time (25,806 s user and 1,334 s system, the shell and every child), and ended with every configuration SIGNOFF PASS. On 2 cores it would need at least 13,570 s (3.8 hours), so it does not fit CI's 120 minutes there, and on 8 cores it misses the 30 minutes aimed at. The trim runs are about half of the CPU time, and the map's flow runs twice (once for its own bench and once for the quiescent figure), which costs about 1,900 CPU seconds that one shared routed design would save.
+Before these changes a state took 150 iterations at typ and 109 at fast_cold, and a trim run 204 s and 157 s. All 84 trim runs (four corners, each nominal and with 20 mismatch samples) took 166,539 iterations, not one operating point needed gmin or source stepping, and together they took 354 s of the run's wall time instead of 31 minutes. The map is now routed once by `make map`, where its flow bench and the quiescent bench each ran the flow before.
 
-The CI run before it, of commit 372d3e0, took 21,150 s of CPU time and 1 h 14 min of wall time with other work sharing the machine, and ended SIGNOFF FAIL: every function run stopped at 515 ns (F-31).
+The whole CI run took 2,753 s (46 min) of wall time on 8 cores and 11,290 s of CPU time (11,081 s user and 209 s system, the shell and every child, from `times` and GNU time), and every configuration ended SIGNOFF PASS. On 2 cores it needs at least 5,645 s (94 minutes), inside CI's 120 minutes. On 8 cores it misses the 30 minutes aimed at: the map's flow (17 minutes on its two threads, before the sign-off starts) and the four function runs (17 minutes each) set the wall time. The CI run before these changes, of commit d3ce694, took 4,339 s of wall time and 27,140 s of CPU time.
 
 ## References
 
