@@ -180,7 +180,7 @@ Before these changes a state took 150 iterations at typ and 109 at fast_cold, an
 
 The whole CI run took 2,753 s (46 min) of wall time on 8 cores and 11,290 s of CPU time (11,081 s user and 209 s system, the shell and every child, from `times` and GNU time), and every configuration ended SIGNOFF PASS. By CPU time it needs at least 5,645 s (94 minutes) on 2 cores. On 8 cores it misses the 30 minutes aimed at: the map's flow (17 minutes on its two threads, before the sign-off starts) and the four function runs (17 minutes each) set the wall time. The CI run before these changes, of commit d3ce694, took 4,339 s of wall time and 27,140 s of CPU time.
 
-CI was then run on a clean clone of commit 23f0175 held to two cores (`CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`; CI starts one sign-off job for each core that `nproc` reports, here 2). It took 5,756 s (1 h 36 min) of wall time and 10,837 s of CPU time (10,642 s user and 196 s system), inside CI's 120 minutes. Every configuration ended SIGNOFF PASS with the same figures as the eight-core run: the vernier's spec took 4,157 s, its faults 153 s, the map's flow 970 s and the tests 74 s.
+CI was then run on a clean clone of commit 23f0175 held to two cores (`CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`; CI starts one sign-off job for each core that `nproc` reports, here 2). It took 5,756 s (1 h 36 min) of wall time and 10,837 s of CPU time (10,642 s user and 196 s system), inside CI's 120 minutes. Every configuration ended SIGNOFF PASS with the same figures as the eight-core run: the vernier's spec took 4,157 s, its faults 153 s, the map's flow 970 s and the tests 74 s. A last eight-core run on a clean clone of commit 3fdb806, which changed only this file and a comment, took 2,602 s of wall time and 10,647 s of CPU time (10,449 s user and 199 s system) and ended SIGNOFF PASS on every configuration with the same figures.
 
 ## References
 
