@@ -27,12 +27,6 @@ proc run {name log args} {
     return $output
 }
 
-# Stop on an error or warning that a simulation printed and survived
-proc refuse_reports {output log} {
-    if {[regexp -line {^(?:ERROR|FATAL|WARNING|error|warning).*$} $output line]} {
-        stop "the simulation reported: $line (see $log)"
-    }
-}
 
 # Check the sources
 set rtl [file join $root rtl vernier_map.sv]
@@ -77,7 +71,10 @@ run "compiling the map bench" [file join $dir compile_bench.log] \
     iverilog -g2012 -s map_tb -o map_tb.vvp $rtl $bench $model
 set output [run "running the map bench" [file join $dir map_tb.log] \
     vvp -n map_tb.vvp +model_params=$params +trim_table=$table]
-refuse_reports $output [file join $dir map_tb.log]
+set line [printed_report $output]
+if {$line ne ""} {
+    stop "the simulation reported: $line (see [file join $dir map_tb.log])"
+}
 
 # Check that each figure was printed once, then print the bench's lines
 foreach figure {failures unknown_outputs} {

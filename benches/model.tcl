@@ -44,7 +44,6 @@ need $table
 # the map bench uses (tb/map_tb.sv, model_sweep)
 puts "model: sweeping the model over the 256 bank words"
 set run [file join $dir model_sweep.txt]
-file delete $run
 if {[catch {
     set image [model_sweep_compile $root $dir]
     model_sweep_run $image $parameters 2.1e9 $run [file join $dir model_sweep.log]

@@ -85,9 +85,20 @@ proc model_sweep_compile {root dir} {
     return $image
 }
 
+# First error or warning line that a logic simulation printed and survived, or ""
+proc printed_report {output} {
+    if {[regexp -line {^(?:ERROR|FATAL|WARNING|error|warning).*$} $output line]} {
+        return $line
+    }
+    return ""
+}
+
 # Sweep the model over every bank word at one frequency into a phase file
 # An error, or a warning that the run printed and survived, raises an error.
+# A phase file left from an earlier run is removed first, so it cannot stand
+# in for one that this run failed to write.
 proc model_sweep_run {image params hertz phases log} {
+    file delete $phases
     set status [catch {exec vvp -n $image +model_params=$params +frequency=$hertz \
         +sweep_out=$phases 2>@1} output]
     set file [open $log w]
@@ -96,7 +107,8 @@ proc model_sweep_run {image params hertz phases log} {
     if {$status} {
         error "the model sweep at $hertz Hz failed (see $log)"
     }
-    if {[regexp -line {^(?:ERROR|FATAL|WARNING|error|warning).*$} $output line]} {
+    set line [printed_report $output]
+    if {$line ne ""} {
         error "the model sweep at $hertz Hz reported: $line (see $log)"
     }
     if {![file exists $phases]} {

@@ -39,25 +39,21 @@ if {[catch {exec ngspice -b trim.sp > trim.log 2>@1} message]} {
 }
 
 # Every state must have converged
-proc errors {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return [regexp -all -inline -line {^.*(?:Error|error:).*$} $text]
-}
+set file [open trim.log]
+set log_text [read $file]
+close $file
 set missing {}
 for {set word 0} {$word < 256} {incr word} {
     if {![file exists [format state_%03d.s2p $word]]} {
         lappend missing $word
     }
 }
-set reported [errors trim.log]
+set reported [regexp -all -inline -line {^.*(?:Error|error:).*$} $log_text]
 if {[llength $reported] || [llength $missing]} {
     puts stderr "trim: [llength $missing] states have no S-parameters; ngspice reported: [lindex $reported 0] (see $dir/trim.log)"
     exit 1
 }
 
-set log_text [exec cat trim.log]
 if {[regexp -line {^Total iterations = ([0-9]+)} $log_text -> iterations]} {
     set stepped [regexp -all -line {^Note: Starting (?:dynamic gmin|source) stepping} $log_text]
     puts "note: $iterations Newton iterations over the 257 operating points; $stepped stepping runs (gmin or source)"

@@ -48,31 +48,25 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     usage = ("usage: python -m vernier_rf.records table PHASES TABLE | run DIR | "
              "held TABLE DIR [DIR ...]")
-    if len(argv) < 2 or argv[0] not in ("table", "run", "held"):
+    # Arguments after the command: table takes two, run one, held two or more
+    counts = {"table": (2, 2), "run": (1, 1), "held": (2, None)}
+    least, most = counts.get(argv[0] if argv else None, (None, None))
+    if least is None or len(argv) - 1 < least or (most is not None and len(argv) - 1 > most):
         print(usage, file=sys.stderr)
         return 2
     try:
         if argv[0] == "table":
-            if len(argv) != 3:
-                print(usage, file=sys.stderr)
-                return 2
             lags = read_lags(argv[1])
             table, step = search_table(lags)
             write_hex(argv[2], table)
             print(f"trim table from the model, largest step {step:.4f} deg, "
                   f"reset table {largest_step(lags[linear_map()]):.4f} deg")
         elif argv[0] == "run":
-            if len(argv) != 2:
-                print(usage, file=sys.stderr)
-                return 2
             table, figures = run_figures(argv[1])
             write_hex(Path(argv[1]) / "trim_table.hex", table)
             for name, value in figures.items():
                 print(f"{name} = {value:.4f}")
         else:
-            if len(argv) < 3:
-                print(usage, file=sys.stderr)
-                return 2
             table = read_table(argv[1])
             for directory in argv[2:]:
                 figures = held_figures(table, directory)
