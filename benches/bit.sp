@@ -117,6 +117,7 @@ foreach k 0 1 2 3 4 5 6 7
     let con = imag(yon)/(2*pi*2.1e9)*1e15
     let coff = imag(yoff)/(2*pi*2.1e9)*1e15
     let q = imag(yon)/real(yon)
+    let rs = real(1/yon)
     let ratio = con/coff
     if $k = 0
       let lsb_{$bank} = step
@@ -127,6 +128,7 @@ foreach k 0 1 2 3 4 5 6 7
     echo "{$bank}_b{$k}_con_ff = $&con"
     echo "{$bank}_b{$k}_coff_ff = $&coff"
     echo "{$bank}_b{$k}_q = $&q"
+    echo "{$bank}_b{$k}_rs_ohm = $&rs"
     echo "{$bank}_b{$k}_ratio = $&ratio"
     echo "{$bank}_b{$k}_weight_lsb = $&weight"
   end

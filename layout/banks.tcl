@@ -91,13 +91,15 @@ proc read_bank {schematic} {
 }
 
 # Unit geometry
-# One unit is the kit's m=2 hv nmos: the lower device in the bottom row and
-# the upper one in the top row, in one guard ring. Drain and source are
-# interchangeable, so the outer strips of each row carry top or vss and the
-# inner strips carry mid, which then runs straight across the gap.
+# One unit is the kit's m=2 hv nmos, two devices in one guard ring. Drain
+# and source are interchangeable, so the outer strips of each device carry
+# top or vss and the inner strips carry mid, which runs straight across the
+# gap. Every other row is mirrored, so that two rows share each band: a top
+# band between a row and the mirrored row above it, a vss band between that
+# row and the next one.
 set pitch_finger 0.83
 set gap_unit 0.6
-set bus 1.4
+set band 3.0
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -122,15 +124,15 @@ proc grid_shape {units} {
     return [list $rows $columns]
 }
 
-# Plan a bit: its width, grid and spine positions
+# Plan a bit: its width, grid and column
 proc plan_bit {bit} {
-    global gap_unit bus
+    global gap_unit band
     set width [expr {[micron [dict get $bit switch_w]] / [dict get $bit fingers]}]
     set fingers [dict get $bit fingers]
     lassign [unit_shape $width $fingers] row ring half_width
     lassign [grid_shape [dict get $bit units]] rows columns
     set grid_width [expr {$columns * (2 * $half_width + $gap_unit) - $gap_unit}]
-    set grid_height [expr {$rows * (2 * $ring + 2 * $bus + 0.5) - 0.5}]
+    set grid_height [expr {$rows * (2 * $ring + $band) + $band}]
     set plate [expr {[micron [dict get $bit cap_w]] + 1.2}]
     set width_column [expr {max($grid_width + 14.5, $plate + 2.0)}]
     return [dict create width $width fingers $fingers row $row ring $ring \
@@ -138,8 +140,8 @@ proc plan_bit {bit} {
         grid_height $grid_height plate $plate column $width_column]
 }
 
-# Draw one unit with its straps, centred at x, y
-proc draw_unit {cell name x y shape} {
+# Draw one unit with its straps, centred at x, y; side -1 mirrors it
+proc draw_unit {cell name x y shape side} {
     global pitch_finger
     dict with shape {}
     place $cell $name $x $y
@@ -150,11 +152,11 @@ proc draw_unit {cell name x y shape} {
         rect metal2 [expr {$xs - 0.1}] [expr {$y - $row}] [expr {$xs + 0.1}] [expr {$y + $row}]
     }
 
-    # Take the outer strips to top above and to vss below
+    # Take the outer strips to the top band on one side, vss on the other
     for {set k 0} {$k <= $fingers} {incr k 2} {
         set xs [expr {$x + [strip $k $fingers]}]
-        rect metal2 [expr {$xs - 0.1}] [expr {$y + $row}] [expr {$xs + 0.1}] [expr {$y + $ring + 1.0}]
-        rect metal2 [expr {$xs - 0.1}] [expr {$y - $ring - 1.0}] [expr {$xs + 0.1}] [expr {$y - $row}]
+        rect metal2 [expr {$xs - 0.1}] [expr {$y + $side * $row}] [expr {$xs + 0.1}] [expr {$y + $side * ($ring + 1.0)}]
+        rect metal2 [expr {$xs - 0.1}] [expr {$y - $side * $row}] [expr {$xs + 0.1}] [expr {$y - $side * ($ring + 1.0)}]
     }
 
     # Strap every gate contact; the pair in the gap rises to Metal3
@@ -162,11 +164,11 @@ proc draw_unit {cell name x y shape} {
     set pad_right [expr {$x + [strip $fingers $fingers] - 0.21}]
     set x_upper [expr {$x + [strip 0 $fingers]}]
     set x_lower [expr {$x + [strip $fingers $fingers]}]
-    rect metal1 [expr {$x_upper - 0.15}] [expr {$y + 0.135}] $pad_right [expr {$y + 0.345}]
-    rect metal1 $pad_left [expr {$y - 0.345}] [expr {$x_lower + 0.15}] [expr {$y - 0.135}]
-    foreach {xs side} [list $x_upper 1 $x_lower -1] {
-        set yv [expr {$y + $side * 0.24}]
-        rect metal2 [expr {$xs - 0.25}] [expr {$y + $side * 0.09}] [expr {$xs + 0.25}] [expr {$y + $side * 0.39}]
+    rect metal1 [expr {$x_upper - 0.15}] [expr {$y + $side * 0.135}] $pad_right [expr {$y + $side * 0.345}]
+    rect metal1 $pad_left [expr {$y - $side * 0.345}] [expr {$x_lower + 0.15}] [expr {$y - $side * 0.135}]
+    foreach {xs sign} [list $x_upper 1 $x_lower -1] {
+        set yv [expr {$y + $side * $sign * 0.24}]
+        rect metal2 [expr {$xs - 0.25}] [expr {$y + $side * $sign * 0.09}] [expr {$xs + 0.25}] [expr {$y + $side * $sign * 0.39}]
         cut via1 $xs $yv
         cut via2 $xs $yv
     }
@@ -179,98 +181,243 @@ proc draw_unit {cell name x y shape} {
     }
 
     # Lift mid to Metal4 on every inner strip
+    set y_mid [expr {$y + $side * $row}]
     for {set k 1} {$k < $fingers} {incr k 2} {
         set xs [expr {$x + [strip $k $fingers]}]
-        rect metal3 [expr {$xs - 0.4}] [expr {$y + $row - 0.105}] [expr {$xs + 0.4}] [expr {$y + $row + 0.105}]
-        cut via2 $xs [expr {$y + $row}]
-        cut via3 $xs [expr {$y + $row}]
+        rect metal3 [expr {$xs - 0.4}] [expr {$y_mid - 0.105}] [expr {$xs + 0.4}] [expr {$y_mid + 0.105}]
+        cut via2 $xs $y_mid
+        cut via3 $xs $y_mid
     }
 }
 
-# Draw one bit in the column from x_left, return its tap positions
-proc draw_bit {index bit plan x_left y_resistor y_grid y_rail} {
-    global gap_unit bus
+# Paint a via array over an area; the metals around it are painted first
+proc vias {kind x1 y1 x2 y2} {
+    rect $kind $x1 $y1 $x2 $y2
+}
+
+# Metals of one band across the grid. A top band carries Metal2 to Metal5
+# under the top plate; a vss band carries Metal1 to Metal5.
+proc band_metals {kind x1 x2 yb} {
+    global band
+    set yt [expr {$yb + $band}]
+    if {$kind eq "vss"} {
+        rect metal1 $x1 $yb $x2 $yt
+    }
+    rect metal2 $x1 [expr {$yb + 0.5}] $x2 [expr {$yt - 0.5}]
+    foreach layer {metal3 metal4 metal5} {
+        rect $layer $x1 [expr {$yb + 0.1}] $x2 [expr {$yt - 0.1}]
+    }
+}
+
+# Vias of one band. Neighbouring levels sit in alternate halves of the
+# band, so that no three contacts stack.
+proc band_vias {kind x1 x2 yb} {
+    set lower [list [expr {$yb + 0.6}] [expr {$yb + 1.4}]]
+    set upper [list [expr {$yb + 1.6}] [expr {$yb + 2.4}]]
+    set x1 [expr {$x1 + 0.15}]
+    set x2 [expr {$x2 - 0.15}]
+    if {$kind eq "vss"} {
+        set levels [list via1 $lower via2 $upper via3 $lower via4 $upper]
+    } else {
+        set levels [list via2 $lower via3 $upper via4 $lower via5 $upper]
+    }
+    foreach {via span} $levels {
+        vias $via $x1 [lindex $span 0] $x2 [lindex $span 1]
+    }
+}
+
+# Islands that take a vss band up to the TopMetal2 plane, with TopVia1
+# under TopVia2. Returns the holes to cut in the top sheet.
+proc vss_islands {x1 x2 yb light} {
+    global band
+    set yc [expr {$yb + $band / 2.0}]
+    set holes {}
+    if {$light} {
+        set xc [snap [expr {($x1 + $x2) / 2.0}]]
+        set islands [list [list [expr {$xc - 0.95}] [expr {$xc + 0.95}]]]
+        set half 1.1
+    } else {
+        # Islands in a row, with TopMetal1 bridges between their holes
+        set bridge 2.5
+        set span [expr {$x2 - $x1 - 2.0}]
+        set count [expr {max(1, int(($span + $bridge) / (12.0 + 3.28 + $bridge)))}]
+        set length [expr {($span - ($count - 1) * $bridge) / $count - 3.28}]
+        set islands {}
+        for {set i 0} {$i < $count} {incr i} {
+            set start [snap [expr {$x1 + 1.0 + 1.64 + $i * ($length + 3.28 + $bridge)}]]
+            lappend islands [list $start [snap [expr {$start + $length}]]]
+        }
+        set half 1.93
+    }
+    foreach island $islands {
+        lassign $island ix1 ix2
+        lappend holes [list [expr {$ix1 - 1.64}] [expr {$yc - $half - 1.64}] [expr {$ix2 + 1.64}] [expr {$yc + $half + 1.64}]]
+    }
+    return [list $islands $half $holes]
+}
+
+# TopMetal2 must not run solid for 30 um (Slt.c), so the vss plane gets
+# slots, kept clear of its vias and pins
+set keep_outs {}
+set slots {}
+proc keep_out {x1 y1 x2 y2} {
+    global keep_outs
+    lappend keep_outs [list $x1 $y1 $x2 $y2]
+}
+
+proc slot {x1 y1 x2 y2} {
+    global slots
+    lappend slots [list $x1 $y1 $x2 $y2]
+}
+
+proc clear_of_keep_outs {x1 y1 x2 y2 margin} {
+    global keep_outs
+    foreach area $keep_outs {
+        lassign $area a1 b1 a2 b2
+        if {$x1 < $a2 + $margin && $x2 > $a1 - $margin && $y1 < $b2 + $margin && $y2 > $b1 - $margin} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc draw_islands {islands half yb} {
+    global band
+    set yc [expr {$yb + $band / 2.0}]
+    foreach island $islands {
+        lassign $island ix1 ix2
+        rect metal6 $ix1 [expr {$yc - $half}] $ix2 [expr {$yc + $half}]
+        rect metal7 $ix1 [expr {$yc - $half}] $ix2 [expr {$yc + $half}]
+        vias via5 [expr {$ix1 + 0.35}] [expr {$yb + 0.75}] [expr {$ix2 - 0.35}] [expr {$yb + 1.45}]
+        vias via6 $ix1 [expr {$yc - $half}] $ix2 [expr {$yc + $half}]
+        keep_out $ix1 [expr {$yc - $half}] $ix2 [expr {$yc + $half}]
+    }
+}
+
+# Draw one bit in the column from x_left, return its feet and sheet top
+proc draw_bit {index bit plan x_left y_grid y_cap} {
+    global gap_unit band
     dict with plan {}
     set tag_bit "xbit$index"
     set unit [generate sg13_hv_nmos w [format %.3f $width] l 0.45 nf $fingers m 2 \
         guard 1 viasrc 80 viadrn 80 viagate 0]
+    set light [expr {$rows == 1}]
 
-    # Spines: vss, gate_lower, gate_upper left of the grid; mid, top right
+    # Spines: gate_lower, gate_upper left of the grid; mid, top right
     set x_grid [expr {round(($x_left + ($column - $grid_width - 2.5) / 2.0) * 100) / 100.0}]
     set x_grid_right [expr {$x_grid + $grid_width}]
-    set x_vss [expr {$x_grid - 6.0}]
     set x_lower [expr {$x_grid - 4.0}]
     set x_upper [expr {$x_grid - 1.6}]
     set x_mid [expr {$x_grid_right + 1.6}]
     set x_top [expr {$x_grid_right + 4.0}]
     set x_top_resistor [expr {$x_grid_right + 6.4}]
-
-    # Units, row by row from the bottom: row metal first, then the units
-    # and their vias, so that no paint lands on a finished via
-    set pitch_row [expr {2 * $ring + 2 * $bus + 0.5}]
+    set pitch_row [expr {2 * $ring + $band}]
     set pitch_unit [expr {round((2 * $half_width + $gap_unit) * 100) / 100.0}]
+    set y_grid_top [expr {$y_grid + $grid_height}]
+
+    # Bands first, so that no paint lands on a finished via
+    for {set k 0} {$k <= $rows} {incr k} {
+        set yb [expr {$y_grid + $k * $pitch_row}]
+        band_metals [expr {$k % 2 ? "top" : "vss"}] $x_grid $x_grid_right $yb
+    }
+
+    # Units, row by row from the bottom, every odd row mirrored
     set units [dict get $bit units]
     set count 0
     set y_top_row 0
     for {set r 0} {$r < $rows && $count < $units} {incr r} {
-        set y [expr {round(($y_grid + $ring + $bus + $r * $pitch_row) * 100) / 100.0}]
+        set side [expr {$r % 2 ? -1 : 1}]
+        set y [expr {$y_grid + $band + $ring + $r * $pitch_row}]
         set y_top_row $y
         set first [expr {$x_grid + $half_width}]
         set in_row [expr {min($columns, $units - $count)}]
         set last_x [expr {$first + ($in_row - 1) * $pitch_unit}]
-        set left_x [expr {$first - $half_width}]
-        set right_x [expr {$last_x + $half_width}]
-
-        # Row buses: top over the row, vss under it
-        rect metal2 $left_x [expr {$y + $ring + 0.7}] [expr {$x_top + 0.3}] [expr {$y + $ring + $bus}]
-        rect metal1 $left_x [expr {$y - $ring - $bus}] $right_x [expr {$y - $ring}]
-        rect metal2 [expr {$x_vss - 0.5}] [expr {$y - $ring - $bus}] $right_x [expr {$y - $ring - 0.7}]
 
         # Gate lines to their spines, mid line to its spine
         set x_last_upper [expr {$last_x + [strip 0 $fingers]}]
         set x_last_lower [expr {$last_x + [strip $fingers $fingers]}]
-        rect metal3 [expr {$x_upper - 0.25}] [expr {$y + 0.14}] [expr {$x_last_upper + 0.145}] [expr {$y + 0.34}]
-        rect metal3 [expr {$x_lower - 0.25}] [expr {$y - 0.34}] [expr {$x_last_lower + 0.145}] [expr {$y - 0.14}]
-        rect metal4 [expr {$first + [strip 1 $fingers] - 0.2}] [expr {$y + $row - 0.15}] [expr {$x_mid + 0.2}] [expr {$y + $row + 0.15}]
+        rect metal3 [expr {$x_upper - 0.25}] [expr {$y + $side * 0.14}] [expr {$x_last_upper + 0.145}] [expr {$y + $side * 0.34}]
+        rect metal3 [expr {$x_lower - 0.25}] [expr {$y - $side * 0.34}] [expr {$x_last_lower + 0.145}] [expr {$y - $side * 0.14}]
+        rect metal4 [expr {$first + [strip 1 $fingers] - 0.2}] [expr {$y + $side * $row - 0.15}] [expr {$x_mid + 0.2}] [expr {$y + $side * $row + 0.15}]
 
         for {set c 0} {$c < $in_row} {incr c} {
             set x_unit [expr {$first + $c * $pitch_unit}]
-            draw_unit $unit "${tag_bit}_unit$count" $x_unit $y $plan
+            draw_unit $unit "${tag_bit}_unit$count" $x_unit $y $plan $side
             for {set k 0} {$k <= $fingers} {incr k 2} {
                 set xs [expr {$x_unit + [strip $k $fingers]}]
-                cut via1 $xs [expr {$y - $ring - 1.05}]
+                cut via1 $xs [expr {$y - $side * ($ring + 1.05)}]
             }
             incr count
         }
-        cut via3 $x_upper [expr {$y + 0.24}]
-        cut via3 $x_lower [expr {$y - 0.24}]
+        cut via3 $x_upper [expr {$y + $side * 0.24}]
+        cut via3 $x_lower [expr {$y - $side * 0.24}]
     }
     if {$count != $units} {
         error "$tag_bit: placed $count units of $units"
     }
 
+    # Top plate: a TopMetal1 sheet from the MIM over the grid, with holes
+    # round the vss islands. A one-row bit takes a strip to its top band
+    # alone, because its small Coff cannot carry a sheet's capacitance.
+    set sheet_left [expr {$x_grid - ($light ? 0.3 : 1.0)}]
+    set sheet_right [expr {$x_grid_right + ($light ? 0.3 : 1.0)}]
+    set sheet_bottom [expr {$light ? $y_grid + $pitch_row - 0.1 : $y_grid - 0.5}]
+    rect metal6 $sheet_left $sheet_bottom $sheet_right $y_cap
+    set all_islands {}
+    for {set k 0} {$k <= $rows} {incr k 2} {
+        set yb [expr {$y_grid + $k * $pitch_row}]
+        lassign [vss_islands $x_grid $x_grid_right $yb $light] islands half holes
+        if {!$light} {
+            foreach hole $holes {
+                box {*}[lmap value $hole {um $value}]
+                erase metal6
+            }
+        }
+        lappend all_islands [list $islands $half $yb]
+    }
+
+    # Band vias and islands
+    for {set k 0} {$k <= $rows} {incr k} {
+        set yb [expr {$y_grid + $k * $pitch_row}]
+        band_vias [expr {$k % 2 ? "top" : "vss"}] $x_grid $x_grid_right $yb
+    }
+    foreach entry $all_islands {
+        draw_islands {*}$entry
+    }
+
+    # Slots in the plane over each top band
+    if {!$light} {
+        keep_out [expr {$x_grid - 1.0}] [expr {$y_grid - 1.0}] [expr {$x_grid_right + 1.0}] [expr {$y_grid_top + 1.0}]
+        for {set k 1} {$k <= $rows} {incr k 2} {
+            set yc [expr {$y_grid + $k * $pitch_row + $band / 2.0}]
+            set length [expr {min(12.0, $grid_width - 4.0)}]
+            for {set xs [expr {$x_grid + 2.0}]} {$xs + $length <= $x_grid_right - 2.0 + 1e-6} {set xs [expr {$xs + $length + 4.0}]} {
+                slot $xs [expr {$yc - 1.25}] [expr {$xs + $length}] [expr {$yc + 1.25}]
+            }
+        }
+    }
+
     # Bias resistors under their spines, heads aligned. The top resistor
-    # hangs beside the grid with its head level with the top row, so the
-    # top node stays short, which matters most for the small bits' Coff.
+    # hangs beside the grid with its head level with the first top band,
+    # so the top node stays short, which matters most for the small bits.
+    set y_resistor [expr {$y_grid - 2.0}]
     set y_head [expr {$y_resistor - 0.89}]
-    set y_grid_top [expr {$y_top_row + $ring + $bus}]
-    set y_top_head [expr {$y_grid_top + 1.0 - 0.89}]
+    set y_top_head [expr {$y_grid + $pitch_row + $band / 2.0}]
     set taps {}
     foreach {xs length_key role y_cell} [list $x_upper gate_l gu $y_resistor $x_lower gate_l gl $y_resistor \
-            $x_mid mid_l mid $y_resistor $x_top_resistor top_l top [expr {$y_grid_top + 1.0}]] {
+            $x_mid mid_l mid $y_resistor $x_top_resistor top_l top [expr {$y_top_head + 0.89}]] {
         set length [micron [dict get $bit $length_key]]
         set resistor [generate rhigh w 0.5 l [format %.3f $length] bar 0]
         set y_centre [expr {$y_cell - $length / 2.0 - 1.17}]
         place $resistor "${tag_bit}_r$role" $xs $y_centre
         lappend taps $role $xs [expr {$y_centre - $length / 2.0 - 0.28}]
     }
-    rect metal2 [expr {$x_top - 0.3}] [expr {$y_top_head - 0.185}] [expr {$x_top_resistor + 0.18}] [expr {$y_top_head + 0.185}]
+    rect metal2 [expr {$x_grid_right - 0.5}] [expr {$y_top_head - 0.185}] [expr {$x_top_resistor + 0.18}] [expr {$y_top_head + 0.185}]
 
     # Spines from the resistor heads up to the top row
     rect metal4 [expr {$x_upper - 0.2}] [expr {$y_head - 0.2}] [expr {$x_upper + 0.2}] [expr {$y_top_row + 0.45}]
-    rect metal4 [expr {$x_lower - 0.2}] [expr {$y_head - 0.2}] [expr {$x_lower + 0.2}] [expr {$y_top_row - 0.05}]
+    rect metal4 [expr {$x_lower - 0.2}] [expr {$y_head - 0.2}] [expr {$x_lower + 0.2}] [expr {$y_top_row + 0.45}]
     rect metal4 [expr {$x_mid - 0.2}] [expr {$y_head - 0.2}] [expr {$x_mid + 0.2}] [expr {$y_top_row + $row + 0.15}]
-    rect metal2 [expr {$x_vss - 0.5}] $y_rail [expr {$x_vss + 0.5}] [expr {$y_top_row - $ring - 0.7}]
     foreach xs [list $x_upper $x_lower $x_mid] {
         rect metal2 [expr {$xs - 0.18}] [expr {$y_head - 0.3}] [expr {$xs + 0.18}] [expr {$y_head + 0.2}]
         rect metal3 [expr {$xs - 0.4}] [expr {$y_head - 0.105}] [expr {$xs + 0.4}] [expr {$y_head + 0.105}]
@@ -282,109 +429,183 @@ proc draw_bit {index bit plan x_left y_resistor y_grid y_rail} {
     tag "${tag_bit}_gate_upper" metal4 $x_upper [expr {$y_head + 1.0}]
     tag "${tag_bit}_gate_lower" metal4 $x_lower [expr {$y_head + 1.0}]
     tag "${tag_bit}_mid" metal4 $x_mid [expr {$y_head + 1.0}]
-    tag "${tag_bit}_top" metal2 $x_top [expr {$y_grid_top + 0.5}]
+    tag "${tag_bit}_top" metal2 $x_top $y_top_head
 
-    set y_bottom_bus [expr {$y_grid + 2 * $ring + $bus + 0.7}]
-    return [list $x_top $y_bottom_bus $taps]
+    set plane_top [expr {$light ? $y_grid + $band + 1.0 : $y_grid_top + 3.0}]
+    return [list $taps $plane_top]
 }
 
-# Hang a MIM from the rf rail, its Metal5 plate on rf, and take its
-# TopMetal1 plate down to Metal2 at x_tap
-proc draw_cap {name side x_centre y_rail_rf x_tap} {
-    global stack
-    # The generator's own floor is 2 um, the rule's (MIM.a) 1.14 um
+# Hang a MIM from the rf band. Its Metal5 plate, on rf, rises into the band
+# through TopVia1 along its whole width.
+proc draw_cap {name side x_centre y_rf height_rf} {
     set cell [generate cap_cmim w [format %.3f $side] l [format %.3f $side] wmin 1.14 lmin 1.14]
     set plate [expr {$side + 1.2}]
-    set y_centre [expr {$y_rail_rf + 0.5 - $plate / 2.0}]
+    set y_plate [expr {$y_rf - 2.0}]
+    set y_centre [expr {$y_plate - $plate / 2.0}]
     place $cell $name $x_centre $y_centre
-    set y_stack [expr {$y_centre - $plate / 2.0 - 2.5}]
-    place $stack "${name}_stack" $x_tap $y_stack
-    rect metal6 [expr {$x_centre - 0.82}] [expr {$y_stack - 0.82}] [expr {$x_centre + 0.82}] $y_centre
-    rect metal6 [expr {min($x_centre, $x_tap) - 0.82}] [expr {$y_stack - 0.82}] [expr {max($x_centre, $x_tap) + 0.82}] [expr {$y_stack + 0.82}]
-    return $y_stack
+    set x1 [expr {$x_centre - $plate / 2.0}]
+    set x2 [expr {$x_centre + $plate / 2.0}]
+    rect metal5 $x1 [expr {$y_plate - 0.3}] $x2 [expr {$y_rf + $height_rf - 1.0}]
+    vias via5 [expr {$x1 + 0.2}] [expr {$y_rf + 0.6}] [expr {$x2 - 0.2}] [expr {$y_rf + $height_rf - 1.4}]
+    return $y_centre
 }
 
 # Draw a bank from its schematic
 proc draw_bank {cell_name schematic} {
-    global output stack generated
+    global output generated band keep_outs slots
 
+    set keep_outs {}
+    set slots {}
     # Generate each bank's devices afresh: a second GDS write of a shared
     # rhigh cell lost the pSD over its body
     set generated [dict create]
     lassign [read_bank $schematic] bits fixed_w
     load $cell_name
     box 0 0 0 0
-    set stack [generate via metalbot metal2 metaltop metal6]
 
-    # Plan the columns. Each grid hangs right under its own MIM, and its
-    # resistors right under the grid, so top, mid and the gates stay short
-    # and only the feet on the control lines differ in length.
-    set plans {}
+    # Place the columns with the MSB under the feed and the other bits
+    # alternately either side of it, largest nearest, the fixed cap last
+    set order {0 2 4 6 7 5 3 1}
+    set plans [dict create]
     set tallest 0
     set x 8.0
-    foreach bit $bits {
+    foreach k $order {
+        set bit [lindex $bits $k]
         set plan [plan_bit $bit]
         set longest 0
         foreach key {gate_l top_l mid_l} {
             set longest [expr {max($longest, [micron [dict get $bit $key]])}]
         }
         dict set plan x_left $x
-        dict set plan drop [expr {[dict get $plan plate] + 4.0 + [dict get $plan grid_height] + 2.0 + $longest + 2.34}]
+        dict set plan drop [expr {2.0 + [dict get $plan plate] + 3.0 + [dict get $plan grid_height] + 2.0 + $longest + 2.34}]
         set tallest [expr {max($tallest, [dict get $plan drop])}]
-        lappend plans $plan
-        set x_lines_end [expr {$x + ([dict get $plan column] + [dict get $plan grid_width] - 2.5) / 2.0 + 6.9}]
+        dict set plans $k $plan
         set x [expr {$x + [dict get $plan column] + 1.5}]
     }
     set x_fixed [expr {$x + ($fixed_w + 1.2) / 2.0 + 1.0}]
-    set x_fixed_tap [expr {$x_fixed + ($fixed_w + 1.2) / 2.0 + 1.0}]
-    set x_end [expr {$x_fixed_tap + 2.0}]
-    set y_rail 0.0
+    set x_end [expr {$x_fixed + ($fixed_w + 1.2) / 2.0 + 4.0}]
+    set x_lines_end [expr {$x_fixed - ($fixed_w + 1.2) / 2.0 - 1.0}]
+
+    # Control lines: the channel lines, one vss shield, the gate lines
     set y_lines 3.0
     set line_pitch 1.0
-    set y_rf [expr {round(($y_lines + 16 * $line_pitch + 1.5 + $tallest) * 100) / 100.0}]
-
-    # Rails and control lines
-    rect metal5 0 $y_rf $x_end [expr {$y_rf + 3.0}]
-    rect metal2 0 $y_rail $x_end [expr {$y_rail + 2.0}]
-    for {set line 0} {$line < 16} {incr line} {
-        set y_line [expr {$y_lines + $line * $line_pitch}]
-        rect metal3 0 [expr {$y_line - 0.2}] $x_lines_end [expr {$y_line + 0.2}]
+    set tracks 17
+    set height_rf 10.0
+    set y_rf [snap [expr {$y_lines + $tracks * $line_pitch + 1.5 + $tallest}]]
+    proc track {line} {
+        return [expr {$line < 8 ? $line + 9 : $line - 8}]
+    }
+    for {set t 0} {$t < $tracks} {incr t} {
+        set y_line [expr {$y_lines + $t * $line_pitch}]
+        set x_line_end [expr {$t == 8 ? $x_lines_end + 4.0 : $x_lines_end}]
+        rect metal3 0 [expr {$y_line - 0.2}] $x_line_end [expr {$y_line + 0.2}]
     }
 
-    # Bits in weight order along the rf rail
-    for {set k 0} {$k < 8} {incr k} {
+    # rf band on both thick metals
+    rect metal6 0 $y_rf $x_end [expr {$y_rf + $height_rf}]
+    rect metal7 0 $y_rf $x_end [expr {$y_rf + $height_rf}]
+
+    # Bits; each grid hangs under its own MIM and each resistor under its grid
+    set plane {}
+    foreach k $order {
         set bit [lindex $bits $k]
-        set plan [lindex $plans $k]
+        set plan [dict get $plans $k]
         set x [dict get $plan x_left]
-        set y_grid [expr {$y_rf + 0.5 - [dict get $plan plate] - 4.0 - [dict get $plan grid_height]}]
-        set y_resistor [expr {$y_grid - 2.0}]
-        lassign [draw_bit $k $bit $plan $x $y_resistor $y_grid $y_rail] x_top y_bottom_bus taps
         set x_centre [expr {$x + [dict get $plan column] / 2.0}]
-        set y_stack [draw_cap "xbit${k}_ct" [micron [dict get $bit cap_w]] $x_centre $y_rf $x_top]
-        rect metal2 [expr {$x_top - 0.3}] $y_bottom_bus [expr {$x_top + 0.3}] [expr {$y_stack + 0.4}]
+        set y_cap [draw_cap "xbit${k}_ct" [micron [dict get $bit cap_w]] $x_centre $y_rf $height_rf]
+        set y_grid [expr {$y_rf - 2.0 - [dict get $plan plate] - 3.0 - [dict get $plan grid_height]}]
+        lassign [draw_bit $k $bit $plan $x $y_grid $y_cap] taps plane_top
+        lappend plane [expr {$x - 0.75}] [expr {$x + [dict get $plan column] + 0.75}] $plane_top
 
         # Bias feet down to the control lines
         foreach {role xs y_foot} $taps {
-            set line [expr {$role in {gu gl} ? 2 * $k : 2 * $k + 1}]
-            set y_line [expr {$y_lines + $line * $line_pitch}]
+            set line [expr {$role in {gu gl} ? $k : $k + 8}]
+            set y_line [expr {$y_lines + [track $line] * $line_pitch}]
             rect metal2 [expr {$xs - 0.18}] [expr {$y_line - 0.2}] [expr {$xs + 0.18}] $y_foot
             cut via2 $xs $y_line
         }
     }
 
-    # Fixed cap: Metal5 plate on rf, TopMetal1 plate down to vss
-    set y_stack [draw_cap "c1" $fixed_w $x_fixed $y_rf $x_fixed_tap]
-    rect metal2 [expr {$x_fixed_tap - 0.5}] $y_rail [expr {$x_fixed_tap + 0.5}] [expr {$y_stack + 0.4}]
+    # Fixed cap: Metal5 plate on rf, TopMetal1 plate down to the vss plane
+    set y_fixed [draw_cap "c1" $fixed_w $x_fixed $y_rf $height_rf]
+    set y_fixed_plate [expr {$y_rf - 2.0 - $fixed_w - 1.2}]
+    set half_fixed [expr {$fixed_w / 2.0 - 0.2}]
+    rect metal6 [expr {$x_fixed - $half_fixed}] [expr {$y_fixed_plate - 4.3}] [expr {$x_fixed + $half_fixed}] $y_fixed
+    lappend plane [expr {$x_fixed - $half_fixed - 3.0}] $x_end $y_fixed_plate
 
-    # Ports on the left ends of the rails and lines
-    tag rf metal5 1.0 [expr {$y_rf + 1.5}] 1
-    for {set k 0} {$k < 8} {incr k} {
-        tag g$k metal3 0.5 [expr {$y_lines + 2 * $k * $line_pitch}] [expr {2 + $k}]
-        tag c$k metal3 0.5 [expr {$y_lines + (2 * $k + 1) * $line_pitch}] [expr {10 + $k}]
+    # vss plane on TopMetal2 under the MIMs, stepped to each column
+    set x_plane 0.0
+    foreach {x1 x2 top} $plane {
+        rect metal7 [expr {min($x_plane, $x1)}] 0 $x2 [expr {min($top, $y_rf - 5.2)}]
+        set x_plane $x2
     }
-    tag vss metal2 1.0 [expr {$y_rail + 1.0}] 18
+    vias via6 [expr {$x_fixed - $half_fixed}] [expr {$y_fixed_plate - 4.0}] [expr {$x_fixed + $half_fixed}] [expr {$y_fixed_plate - 0.3}]
+    keep_out [expr {$x_fixed - $half_fixed}] [expr {$y_fixed_plate - 4.0}] [expr {$x_fixed + $half_fixed}] [expr {$y_fixed_plate - 0.3}]
 
-    puts "banks: $cell_name drawn, [format %.1f $x_end] x [format %.1f [expr {$y_rf + 3.0}]] um"
+    # Shield stack up to the plane at the right end of the lines
+    set y_shield [expr {$y_lines + 8 * $line_pitch}]
+    set x_stack [expr {$x_lines_end + 2.8}]
+    foreach layer {metal3 metal4 metal5} {
+        rect $layer [expr {$x_stack - 1.2}] [expr {$y_shield - 1.2}] [expr {$x_stack + 1.2}] [expr {$y_shield + 1.2}]
+    }
+    rect metal6 [expr {$x_stack - 1.3}] [expr {$y_shield - 1.3}] [expr {$x_stack + 1.3}] [expr {$y_shield + 1.3}]
+    vias via3 [expr {$x_stack - 1.0}] [expr {$y_shield - 1.0}] [expr {$x_stack + 1.0}] [expr {$y_shield - 0.1}]
+    vias via4 [expr {$x_stack - 1.0}] [expr {$y_shield + 0.1}] [expr {$x_stack + 1.0}] [expr {$y_shield + 1.0}]
+    vias via5 [expr {$x_stack - 0.6}] [expr {$y_shield - 0.9}] [expr {$x_stack + 0.6}] [expr {$y_shield - 0.2}]
+    vias via6 [expr {$x_stack - 1.3}] [expr {$y_shield - 1.3}] [expr {$x_stack + 1.3}] [expr {$y_shield + 1.3}]
+    keep_out [expr {$x_stack - 1.3}] [expr {$y_shield - 1.3}] [expr {$x_stack + 1.3}] [expr {$y_shield + 1.3}]
+    keep_out 0 [expr {$y_shield - 1.5}] 4.0 [expr {$y_shield + 1.5}]
+    keep_out [expr {$x_end - 4.0}] [expr {$y_shield - 1.5}] $x_end [expr {$y_shield + 1.5}]
+
+    # Slots on a lattice over the rest of the plane, each as long as the
+    # keep-outs and the plane's edge allow
+    for {set ys 4.0} {$ys < $y_rf} {set ys [expr {$ys + 26.0}]} {
+        set xs 3.0
+        while {$xs + 4.0 <= $x_end - 2.5} {
+            set length 0.0
+            for {set trial 15.0} {$trial >= 4.0} {set trial [expr {$trial - 1.0}]} {
+                set top $y_rf
+                foreach {x1 x2 plane_top} $plane {
+                    if {$x1 < $xs + $trial + 2.5 && $x2 > $xs - 2.5} {
+                        set top [expr {min($top, $plane_top, $y_rf - 5.2)}]
+                    }
+                }
+                if {$xs + $trial <= $x_end - 2.5 && $ys + 5.0 <= $top
+                        && [clear_of_keep_outs $xs $ys [expr {$xs + $trial}] [expr {$ys + 2.5}] 1.5]} {
+                    set length $trial
+                    break
+                }
+            }
+            if {$length > 0} {
+                slot $xs $ys [expr {$xs + $length}] [expr {$ys + 2.5}]
+                set xs [expr {$xs + $length + 6.0}]
+            } else {
+                set xs [expr {$xs + 1.0}]
+            }
+        }
+    }
+    foreach area $slots {
+        box {*}[lmap value $area {um $value}]
+        erase metal7
+    }
+
+    # rf band vias last, over the MIMs' TopVia1
+    vias via6 0.5 [expr {$y_rf + 0.5}] [expr {$x_end - 0.5}] [expr {$y_rf + $height_rf - 0.5}]
+
+    # Ports: rf at the feed over the MSB, the lines at their left ends,
+    # vss on the plane at both sides and under the MSB. Magic's resistance
+    # extraction takes the second vss label as the port's node.
+    set msb [dict get $plans 7]
+    tag rf metal7 [expr {[dict get $msb x_left] + [dict get $msb column] / 2.0}] [expr {$y_rf + $height_rf / 2.0}] 1
+    for {set k 0} {$k < 8} {incr k} {
+        tag g$k metal3 0.5 [expr {$y_lines + [track $k] * $line_pitch}] [expr {2 + $k}]
+        tag c$k metal3 0.5 [expr {$y_lines + [track [expr {$k + 8}]] * $line_pitch}] [expr {10 + $k}]
+    }
+    tag vss metal7 2.0 [expr {$y_lines + 8 * $line_pitch}] 18
+    tag vss metal7 [expr {[dict get $msb x_left] + [dict get $msb column] / 2.0}] 1.0
+    tag vss metal7 [expr {$x_end - 2.0}] [expr {$y_lines + 8 * $line_pitch}]
+
+    puts "banks: $cell_name drawn, [format %.1f $x_end] x [format %.1f [expr {$y_rf + $height_rf}]] um"
     select top cell
     gds write $output/${cell_name}.raw.gds
     puts "banks: wrote $output/${cell_name}.raw.gds"

@@ -79,8 +79,8 @@ C {lab_pin.sym} 520 10 0 0 {name=l15 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 520 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {Step 31.6 fF, Ct from simulation.\nWidth for Con/Coff 5.4.} 540 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 800 0 0 0 {name=xbit4
-cap_w=7.59u
-cap_l=7.59u
+cap_w=7.93u
+cap_l=7.93u
 switch_w=17u
 fingers=4
 units=3
@@ -93,8 +93,8 @@ C {lab_pin.sym} 720 10 0 0 {name=l19 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 720 30 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {Step 63.2 fF, Ct from simulation.\nWidth for Con/Coff 5.4.} 740 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1000 0 0 0 {name=xbit5
-cap_w=10.5u
-cap_l=10.5u
+cap_w=10.87u
+cap_l=10.87u
 switch_w=19.9u
 fingers=4
 units=5
@@ -107,8 +107,8 @@ C {lab_pin.sym} 920 10 0 0 {name=l23 sig_type=std_logic lab=c5}
 C {lab_pin.sym} 920 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Step 120.475 fF, Ct from simulation.\nWidth for Con/Coff 5.4.} 940 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1200 0 0 0 {name=xbit6
-cap_w=14.875u
-cap_l=14.875u
+cap_w=15.35u
+cap_l=15.35u
 switch_w=20.14u
 fingers=4
 units=10
@@ -121,8 +121,8 @@ C {lab_pin.sym} 1120 10 0 0 {name=l27 sig_type=std_logic lab=c6}
 C {lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {Step 240.95 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate\nshortened for settling.} 1140 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1400 0 0 0 {name=xbit7
-cap_w=21.06u
-cap_l=21.06u
+cap_w=21.565u
+cap_l=21.565u
 switch_w=20.24u
 fingers=4
 units=20
@@ -136,10 +136,10 @@ C {lab_pin.sym} 1320 30 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {Step 481.9 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top\nshortened for settling.} 1340 70 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=C1
 model=cap_cmim
-w=9u
-l=9u
+w=7.09u
+l=7.09u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 30 0 0 {name=l34 sig_type=std_logic lab=rf}
-T {Fixed cap, Metal5 plate on rf as in the bits.\nCut by 100 fF from the schematic budget, and\nevery bit MIM enlarged 12 %, because the drawn\nswitches add about 180 fF of Coff through\ntheir strap capacitance (extracted bit bench)} 1730 60 0 0 0.18 0.18 {}
+T {Fixed cap, Metal5 plate on rf as in the bits.\nCut by 130 fF from the schematic budget for the\nrf band and straps. Every bit MIM is enlarged 12 %,\nand those of bits 4 to 7 by 5 to 9 % more, because\nthe drawn switches add about 180 fF of Coff through\ntheir straps and the top-plate sheets under the\nvss plane about 65 fF more (bit bench, extracted\nwith wiring resistance)} 1730 60 0 0 0.18 0.18 {}

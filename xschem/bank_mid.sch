@@ -65,8 +65,8 @@ C {lab_pin.sym} 320 10 0 0 {name=l11 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 320 30 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {Step 31.6 fF, Ct from simulation.\nWidth for Con/Coff 5.4.} 340 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 600 0 0 0 {name=xbit3
-cap_w=7.59u
-cap_l=7.59u
+cap_w=7.93u
+cap_l=7.93u
 switch_w=17u
 fingers=4
 units=3
@@ -79,8 +79,8 @@ C {lab_pin.sym} 520 10 0 0 {name=l15 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 520 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {Step 63.2 fF, Ct from simulation.\nWidth for Con/Coff 5.4.} 540 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 800 0 0 0 {name=xbit4
-cap_w=10.76u
-cap_l=10.76u
+cap_w=11.115u
+cap_l=11.115u
 switch_w=20.9u
 fingers=4
 units=5
@@ -93,8 +93,8 @@ C {lab_pin.sym} 720 10 0 0 {name=l19 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 720 30 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {Step 126.4 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate\nshortened for settling.} 740 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1000 0 0 0 {name=xbit5
-cap_w=14.875u
-cap_l=14.875u
+cap_w=15.335u
+cap_l=15.335u
 switch_w=20.14u
 fingers=4
 units=10
@@ -107,8 +107,8 @@ C {lab_pin.sym} 920 10 0 0 {name=l23 sig_type=std_logic lab=c5}
 C {lab_pin.sym} 920 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Step 240.95 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate\nshortened for settling.} 940 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1200 0 0 0 {name=xbit6
-cap_w=21.06u
-cap_l=21.06u
+cap_w=21.565u
+cap_l=21.565u
 switch_w=20.24u
 fingers=4
 units=20
@@ -121,8 +121,8 @@ C {lab_pin.sym} 1120 10 0 0 {name=l27 sig_type=std_logic lab=c6}
 C {lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {Step 481.9 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top\nshortened for settling.} 1140 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1400 0 0 0 {name=xbit7
-cap_w=29.805u
-cap_l=29.805u
+cap_w=30u
+cap_l=30u
 switch_w=19.82u
 fingers=4
 units=41
@@ -136,10 +136,10 @@ C {lab_pin.sym} 1320 30 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {Step 963.8 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top, mid\nshortened for settling.} 1340 70 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=C1
 model=cap_cmim
-w=12.7u
-l=12.7u
+w=11.16u
+l=11.16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 30 0 0 {name=l34 sig_type=std_logic lab=rf}
-T {Fixed cap, Metal5 plate on rf as in the bits.\nCut by 200 fF from the schematic budget, and\nevery bit MIM enlarged 12 %, because the drawn\nswitches add about 320 fF of Coff through\ntheir strap capacitance (extracted bit bench)} 1730 60 0 0 0.18 0.18 {}
+T {Fixed cap, Metal5 plate on rf as in the bits.\nCut by 255 fF from the schematic budget for the\nrf band and straps. Every bit MIM is enlarged 12 %,\nand those of bits 3 to 7 by 5 to 9 % more, because\nthe drawn switches add about 320 fF of Coff through\ntheir straps and the top-plate sheets under the\nvss plane about 125 fF more (bit bench, extracted\nwith wiring resistance)} 1730 60 0 0 0.18 0.18 {}
