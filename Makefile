@@ -17,7 +17,7 @@ comma := ,
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all install netlists cosim osdi map extracted model_records bits shifter powerseq crossings iip3slope onset quiescent characterise test signoff clean
+.PHONY: all install netlists cosim osdi map extracted model_records bits shifter powerseq crossings iip3slope onset quiescent package characterise test signoff clean
 
 all: netlists cosim osdi layout extracted map
 
@@ -137,6 +137,32 @@ onset: all
 			> $(RECORDS)/onset_$$corner.txt || exit 1; \
 		cat $(RECORDS)/onset_$$corner.txt; \
 	done
+
+# S-parameters in the package: every corner with the function bench's 0.5 nH
+# ground lead, then each corner over a sweep of it, and the largest ground
+# inductance that keeps the return loss and range rows
+PACKAGE_CORNERS := typ slow_hot slow_cold fast_cold
+PACKAGE_LGND := 0.25n,0.75n,1n,1.25n,1.5n,2n,3n
+PACKAGE_CORES := 2
+PACKAGE_TIME := /usr/bin/time -a -o $(RECORDS)/package_timing.txt
+package: $(NETLISTS) build/osdi/word_guess.osdi $(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
+	@mkdir -p $(RECORDS)
+	rm -f $(RECORDS)/package_*.txt
+	$(PACKAGE_TIME) -f 'package nominal: %e s wall, %U s user, %S s system' \
+		$(SIM) sparams_package --corner $(subst $(eval) ,$(comma),$(PACKAGE_CORNERS)) --at lgnd=0.5n -j $(PACKAGE_CORES) \
+		--out build/package/nominal > $(RECORDS)/package_nominal.txt || { cat $(RECORDS)/package_nominal.txt; exit 1; }
+	cat $(RECORDS)/package_nominal.txt
+	for corner in $(PACKAGE_CORNERS); do \
+		$(PACKAGE_TIME) -f "package $$corner: %e s wall, %U s user, %S s system" \
+			$(SIM) sparams_package --corner $$corner --at lgnd=$(PACKAGE_LGND) -j $(PACKAGE_CORES) \
+			--out build/package/$$corner > $(RECORDS)/package_$$corner.txt \
+			|| { cat $(RECORDS)/package_$$corner.txt; exit 1; }; \
+		cat $(RECORDS)/package_$$corner.txt; \
+	done
+	cat $(RECORDS)/package_timing.txt
+	$(PYTHON) -m vernier_rf.ground_lead $(RECORDS)/package_nominal.txt $(PACKAGE_CORNERS:%=$(RECORDS)/package_%.txt) \
+		> $(RECORDS)/package_lgnd.txt || { cat $(RECORDS)/package_lgnd.txt; exit 1; }
+	cat $(RECORDS)/package_lgnd.txt
 
 # Characterise at the typical corner, with timings and the datasheet plots
 TYPICAL_BENCHES := sparams trim iip3 settle quiescent function
