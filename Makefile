@@ -142,7 +142,7 @@ onset: all
 # ground lead, then each corner over a sweep of it, and the largest ground
 # inductance that keeps the return loss and range rows
 PACKAGE_CORNERS := typ slow_hot slow_cold fast_cold
-PACKAGE_LGND := 0.25n,0.75n,1n,1.25n,1.5n,2n,3n
+PACKAGE_LGND := 0.25n,0.75n,1n,1.25n,1.5n,1.75n,2n,2.5n,3n,4n,5n,6n
 PACKAGE_CORES := 2
 PACKAGE_TIME := /usr/bin/time -a -o $(RECORDS)/package_timing.txt
 package: $(NETLISTS) build/osdi/word_guess.osdi $(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice

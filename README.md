@@ -67,6 +67,7 @@ To run the tests and the whole sign-off, as CI does:
 | `make crossings` | the shortest benches at the crossings of process, passives, supply and temperature |
 | `make onset` | two-tone drive at 6 and 8 dBm per tone at every corner, and the drive at which a junction starts to conduct |
 | `make iip3slope` | the third-order slope between -10 and 0 dBm per tone at typ |
+| `make package` | the S-parameter sweep in the package at every corner, a sweep of the ground lead's inductance, and the largest one that keeps the return loss and range rows |
 | `make layout_plots` | the PNGs of both banks in doc/plots |
 | `make model_records` | the model's steps at 1.8, 2.1 and 2.4 GHz with each corner's 2.1 GHz table, the typical table held at every corner, and 200 mismatch parts at typ and at slow_cold (records/model.toml) |
 
