@@ -292,8 +292,8 @@ F-33 A third of each sweep's time went to the kernel
    allocates large blocks around every analysis, and glibc returned them to
    the kernel each time. Neither KLU nor an ac analysis in place of the sp
    one changed the time. trim.tcl now runs ngspice with glibc's mmap and
-   trim thresholds at 256 MiB (MALLOC_MMAP_THRESHOLD_,
-   MALLOC_TRIM_THRESHOLD_), so the blocks stay in the process: 64 states
+   trim thresholds at 256 MiB (``MALLOC_MMAP_THRESHOLD_``,
+   ``MALLOC_TRIM_THRESHOLD_``), so the blocks stay in the process: 64 states
    took 7.0 s instead of 13.0 s (0.16 s of system time instead of 3.3 s),
    with 80 MB at most and every state file the same. The transient
    function deck gained nothing from it (50 s and 55 s for its first 40 ns),
