@@ -298,3 +298,74 @@ F-33 A third of each sweep's time went to the kernel
    with 80 MB at most and every state file the same. The transient
    function deck gained nothing from it (50 s and 55 s for its first 40 ns),
    so it is set for the sweep alone.
+
+Wiring resistance
+-----------------
+
+F-34 The drawn banks lose most of their Q in their own wiring
+   Every vernier row was run on the compact netlists, which come from
+   Magic's capacitance-only extraction, and every required row was met.
+   Extracted with resistance as well, the same drawing (3,983 resistors in
+   bank_end and 10,012 in bank_mid, many of them ties of floating pieces)
+   fails the loss and range rows at every corner measured.
+   The figures below come from ``signoff sim`` runs of commit 31a223e, whose
+   drawing is that of fd6ed23, on a copy of the sparams deck limited to bank
+   states 0, 127, 128 and 255. The bank cells' ``extracted`` key pointed
+   first at bank_end.compact.spice and bank_mid.compact.spice and then at
+   Magic's resistance-and-capacitance netlists bank_end.spice and
+   bank_mid.spice:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Netlists
+        - typ
+        - slow_hot
+        - fast_cold
+      * - Worst loss at 2.4 GHz
+        - capacitance only
+        - 2.16 dB
+        - 3.56 dB
+        - 1.40 dB
+      * - Worst loss at 2.4 GHz
+        - with resistance
+        - 7.65 dB
+        - 8.85 dB
+        - 6.55 dB
+      * - Range at 1.8 GHz
+        - capacitance only
+        - 54.5 deg
+        - 58.4 deg
+        - 50.0 deg
+      * - Range at 1.8 GHz
+        - with resistance
+        - 40.3 deg
+        - 40.1 deg
+        - 38.8 deg
+
+   The capacitance-only figures are those of the CI run's 256-state sweeps
+   to the printed digit, because states 0 and 255 set both the range and the
+   worst loss. The four states took 38 s of wall time for the three corners
+   with resistance and 7 s without. The bit bench at typ on the same two sets
+   of netlists shows where the loss is. Each bit's on-state Q at 2.1 GHz fell from 13.6 to 16.3 with
+   capacitance only to 1.05 to 11.7 with resistance, and the larger the bit,
+   the lower its Q. The middle bank's MSB fell from 16.2 to 1.05, and the
+   all-on Q from 17.9 to 2.46 (end) and 1.66 (middle).
+
+   The cause is the banks' wiring. The rf rail is a single 3 um Metal5 strip
+   246 to 298 um long, fed from one end, with the bits placed in weight order
+   so that the largest are farthest from the feed. The ground is one 2 um
+   Metal2 rail with a single pin. Each bit's top node and vss reach these
+   rails through Metal2 spines 0.6 to 1 um wide and 36 to 131 um long, and
+   each MIM has a single small via stack. The middle bank with every bit on
+   is about 25 ohm at 2.1 GHz, so each ohm of wiring in series with it limits
+   its Q to about 25 by itself.
+
+   The banks are being redrawn for their current: the rf plate on the thick
+   top metals, fed where the coils join, a ground mesh with pins on two
+   sides, many vias on every path, and a wiring resistance budget of 0.25 ohm
+   on the MSB path. The redrawn banks will be signed off on their resistance
+   extraction. Until then the vernier's figures in the README and the
+   datasheet hold for the capacitance-only extraction alone, and not for this
+   drawing.
