@@ -385,6 +385,60 @@ series with every shunt arm and add to the span (71.7 deg at typ with two
 wires, against 66.9 deg on an ideal ground). You must trim the part in the
 package it works in, and give vss as many bond wires as the package allows.
 
+S-parameters in the package
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same package changes the line's match as well as its span, because the
+vss lead is in series with every shunt arm. The sparams_package bench runs
+the 256-state S-parameter sweep with the package above, the ports and the bank
+word referenced to the board, and the vss lead's inductance as its parameter
+``lgnd`` (0.5 nH by default, 0.05 ohm in series). Extracted banks
+(capacitance-only extraction, see F-34 in doc/failures.rst), ``make package``
+on commit 926b05c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, vss lead 0.5 nH
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Phase range at 1.8 GHz (deg)
+     - 58.4
+     - 62.4
+     - 63.1
+     - 53.7
+   * - Worst insertion loss at 2.4 GHz (dB)
+     - 2.22
+     - 3.52
+     - 2.09
+     - 1.53
+   * - Least return loss, both ports, 1.8 to 2.4 GHz (dB)
+     - 11.4
+     - 11.9
+     - 11.2
+     - 11.3
+   * - Loss spread over all states (dB)
+     - 1.58
+     - 2.69
+     - 1.58
+     - 0.98
+   * - Largest vss inductance that meets the return loss and range rows (nH)
+     - 2.13
+     - above 6
+     - 1.53
+     - 1.68
+
+The return loss falls by about 3 dB against an ideal ground, while the range
+only grows with the lead's inductance, so the return loss sets the largest
+inductance at every corner. The sweep steps the lead by 0.25 nH up to 2 nH and
+more coarsely above, and the largest inductance is interpolated linearly
+between the two swept points around the 10 dB crossing. At slow_hot the
+return loss is still 10.06 dB at 6 nH, the largest point swept. You must keep
+the vss lead below 1.5 nH, counting the bond wires and the package together.
+Two bond wires in parallel (0.5 nH) meet this with a margin of three.
+
 Supplies and power-up
 ---------------------
 
