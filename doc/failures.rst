@@ -362,10 +362,38 @@ F-34 The drawn banks lose most of their Q in their own wiring
    is about 25 ohm at 2.1 GHz, so each ohm of wiring in series with it limits
    its Q to about 25 by itself.
 
-   The banks are being redrawn for their current: the rf plate on the thick
-   top metals, fed where the coils join, a ground mesh with pins on two
-   sides, many vias on every path, and a wiring resistance budget of 0.25 ohm
-   on the MSB path. The redrawn banks will be signed off on their resistance
-   extraction. Until then the vernier's figures in the README and the
-   datasheet hold for the capacitance-only extraction alone, and not for this
-   drawing.
+   The banks were redrawn for their current (README, Drawn banks): an rf
+   band on both thick metals fed over the MSB, each MIM's Metal5 plate
+   taken up into it through TopVia1 along its whole width, a TopMetal1
+   sheet from each large MIM over its switch grid, via arrays in every band
+   of the grid, and a slotted TopMetal2 vss plane with three pins. The banks
+   and every vernier row are now signed off on the resistance extraction.
+   At typ the middle bank's MSB has a Q of 13.6 and the all-on bank 14.9
+   (bit bench on Magic's full resistance netlists), and on the same
+   netlists the sweep gave a range of 52.5 deg and a worst loss of 2.47 dB
+   at typ, and 47.8 deg and 1.63 dB at fast_cold.
+
+F-35 The top-plate sheets took range from the redrawn banks
+   The first redrawing met its resistance aims but, on the bit bench at typ,
+   the middle bank's all-off capacitance rose from 1032 to 1213 fF and the
+   step of bits 3 to 7 fell by 6 to 11 %, so Con/Coff of the large bits fell
+   from about 3.6 to 2.6 to 3.1. Each large bit's top node is a TopMetal1
+   sheet over its grid, under the TopMetal2 vss plane (13 aF/um2 between the
+   two), and the rf band and plates add to the fixed part of each bank.
+   The MIMs of bits 3 to 7 (middle) and 4 to 7 (end) were enlarged by 5 to
+   9 % in area and the fixed caps cut to 11.16 and 7.09 um square, which
+   brought every step back to within 1 % of its earlier value except the
+   middle MSB. Its MIM stops at the generator's 30 um side, so its step is
+   920 fF instead of 967 fF and the carry at 0x80 overlaps by 6.5 LSB, which
+   the map discards.
+
+F-36 The resistance extraction takes one vss label as the port
+   With vss labelled at both ends of the bank, the MSB's path to ground was
+   taken to the right-hand label only, 150 um away, because Magic's
+   resistance extraction puts a port's node at one of its labels (the
+   second one drawn, in every case tried) and treats the others as inner
+   points of the net. The label under the MSB is now drawn second, so that
+   the extraction references the bank's ground where the package's ground
+   bonds meet it. The move changed the MSB's path to ground by only 0.002
+   ohm, because the plane is wide, but it fixes which point the figures
+   refer to.
