@@ -64,16 +64,29 @@ build/osdi/word_guess.osdi: benches/word_guess.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
 
-# Extract each drawn bank, then merge its parallel fingers for the vernier's runs
+# Extract each drawn bank with its wiring resistance, then reduce it for the
+# vernier's runs; the full netlist is also kept under its own subcircuit name
+# (bank_end_full), with a vernier that uses it, for the reduce_check bench
 EXTRACTED := build/extracted
-extracted: $(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
+BANKS_EXTRACTED := $(EXTRACTED)/bank_end.reduced.spice $(EXTRACTED)/bank_mid.reduced.spice
+CHECK_NETLISTS := $(EXTRACTED)/bank_end.full.spice $(EXTRACTED)/bank_mid.full.spice $(EXTRACTED)/vernier_full.spice
+extracted: $(BANKS_EXTRACTED) $(CHECK_NETLISTS)
 .PRECIOUS: $(EXTRACTED)/%.spice
 
 $(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
-$(EXTRACTED)/%.compact.spice: $(EXTRACTED)/%.spice layout/compact.tcl
-	tclsh layout/compact.tcl $< $@
+$(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl
+	tclsh layout/reduce.tcl $< $@
+
+$(EXTRACTED)/%.full.spice: $(EXTRACTED)/%.spice
+	sed -E 's/^(\.subckt|\.ends) $*( |$$)/\1 $*_full\2/' $< > $@
+	@grep -q '^\.subckt $*_full ' $@ || { echo "$@ has no .subckt $*_full line"; rm -f $@; exit 1; }
+
+$(EXTRACTED)/vernier_full.spice: spice/vernier.spice
+	@mkdir -p $(EXTRACTED)
+	sed -E 's/^(\.subckt|\.ends) vernier( |$$)/\1 vernier_full\2/; s/ (bank_end|bank_mid)$$/ \1_full/' $< > $@
+	@test $$(grep -cE ' bank_(end|mid)_full$$' $@) -eq 3 || { echo "$@ does not use both full banks"; rm -f $@; exit 1; }
 
 # Bit bench at typ and the two corners that bound Q and Con/Coff
 bits: all
@@ -113,7 +126,7 @@ crossings: $(CROSSING_RECORDS)
 
 # A record is kept when a row misses or is not measured, and the target then fails.
 $(RECORDS)/crossings/%.txt: $(NETLISTS) build/cosim/vernier_map.vvp crossings/crossings.toml \
-		$(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
+		$(BANKS_EXTRACTED)
 	@mkdir -p $(@D)
 	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@ 2>&1 || { tail -5 $@; echo "$*: incomplete" >> $@; exit 1; }

@@ -201,8 +201,8 @@ F-26 The range at 1.8 GHz fell from 56.2 to 46.1 deg on the extracted banks
 F-27 Each operating point on the extracted banks took three times as long
    Magic extracts every finger as a device of its own (986 hv nmos in the
    three banks against 48 instances in the schematic), and a sparams run took
-   1701 s instead of 230 s. layout/compact.tcl merges the parallel fingers
-   into one instance with m. The matrix factorization was then still as slow
+   1701 s instead of 230 s. The parallel fingers were merged into one
+   instance with m (now part of layout/reduce.tcl). The matrix factorization was then still as slow
    as the device evaluation, because about 200 coupling capacitors under
    0.1 fF in each bank filled the factors in. These now go to vss, half at
    each end, which moves about 9 fF a bank and halves the run time.

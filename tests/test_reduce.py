@@ -1,0 +1,95 @@
+# Netlist reduction tests
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from conftest import CASES
+
+SCRIPT = Path(__file__).parents[1] / "layout" / "reduce.tcl"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def reduce(source, target):
+    return subprocess.run(["tclsh", str(SCRIPT), str(source), str(target)],
+                          capture_output=True, text=True)
+
+
+def number(text):
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def elements(path):
+    return [line.split() for line in path.read_text().splitlines()
+            if line and line[0] in "RCX"]
+
+
+def conductance(rows, nodes):
+    index = {node: position for position, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for name, plus, minus, ohm in (row for row in rows if row[0][0] == "R"):
+        siemens = 1 / number(ohm)
+        for a, b in ((plus, minus), (minus, plus)):
+            matrix[index[a], index[a]] += siemens
+            matrix[index[a], index[b]] -= siemens
+    return matrix
+
+
+@pytest.fixture
+def network(tmp_path):
+    target = tmp_path / "network.spice"
+    result = reduce(CASES / "reduce_network.spice", target)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    return elements(target)
+
+
+def test_resistors_reduce_to_known_two_port(network):
+    # Series and parallel arms give 45 ohm from a to b, and the star of three
+    # 90 ohm resistors becomes a triangle of 270 ohm
+    nodes = ["a", "b", "vss"]
+    resistors = [row for row in network if row[0][0] == "R"]
+    assert {node for row in resistors for node in row[1:3]} <= set(nodes)
+    expected = np.array([[1 / 45 + 2 / 270, -1 / 45 - 1 / 270, -1 / 270],
+                         [-1 / 45 - 1 / 270, 1 / 45 + 2 / 270, -1 / 270],
+                         [-1 / 270, -1 / 270, 2 / 270]])
+    np.testing.assert_allclose(conductance(resistors, nodes), expected, rtol=1e-6)
+
+
+def test_floating_piece_becomes_divider(network):
+    # 1 fF and 2 fF in series from a to vss through the piece
+    to_ground = sum(number(row[3]) for row in network
+                    if row[0][0] == "C" and {row[1], row[2]} == {"a", "vss"})
+    assert to_ground == pytest.approx(50e-15 + 2e-15 / 3, rel=1e-3)
+
+
+def test_fingers_merge_with_oriented_areas(network):
+    devices = [row for row in network if row[0][0] == "X"]
+    assert len(devices) == 1
+    settings = dict(word.split("=") for word in devices[0][6:])
+    assert settings["m"] == "2"
+    assert number(settings["ad"]) == pytest.approx(2e-12)
+    assert number(settings["as"]) == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("reduce_no_ends.spice", "no .ends line"),
+    ("reduce_bad_value.spice", "unparsed value '10xyz'"),
+    ("reduce_no_subckt.spice", "outside the subcircuit"),
+])
+def test_garbled_netlist_fails(tmp_path, case, message):
+    target = tmp_path / "out.spice"
+    result = reduce(CASES / case, target)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not target.exists()
+
+
+def test_missing_file_fails(tmp_path):
+    result = reduce(tmp_path / "absent.spice", tmp_path / "out.spice")
+    assert result.returncode != 0
+    assert "cannot be read" in result.stderr

@@ -11,3 +11,10 @@ Each output file here was written by ngspice from the deck of the same name, wit
 | model_bank.sp | model_bank_off.s2p, model_bank_bit0.s2p to model_bank_bit7.s2p | ideal end and middle banks as one two-port, all bits off and each bit alone on, on the sweep's grid |
 | model_coil.sp | model_coil.s2p | a 3 nH coil with a Q of 15 at 2.1 GHz and 20 fF at each end, as a two-port |
 | model_line.sp | model_line_000.s2p, model_line_037.s2p, model_line_200.s2p, model_line_255.s2p | the whole ideal line at bank words 0, 37, 200 and 255, for the cascade |
+
+The netlists for layout/reduce.tcl are written by hand:
+
+| Netlist | Contents |
+|---|---|
+| reduce_network.spice | series, parallel and star resistors between three ports (45 ohm from a to b, and a triangle of 270 ohm from the star), a floating piece of 1 fF and 2 fF, and two fingers drawn in opposite orientations |
+| reduce_no_ends.spice, reduce_bad_value.spice, reduce_no_subckt.spice | garbled netlists that the script must refuse |
