@@ -17,7 +17,7 @@ comma := ,
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all install netlists cosim osdi map extracted model_records bits shifter powerseq crossings iip3slope onset quiescent characterise test signoff clean
+.PHONY: all install netlists cosim osdi map extracted model_records bits reduce_check shifter powerseq crossings iip3slope onset quiescent characterise test signoff clean
 
 all: netlists cosim osdi layout extracted map
 
@@ -94,6 +94,16 @@ bits: all
 	for corner in typ slow_hot fast_cold; do \
 		$(SIM) bit --corner $$corner > $(RECORDS)/bit_$$corner.txt || exit 1; cat $(RECORDS)/bit_$$corner.txt; \
 		cp build/signoff/vernier.sim.bit/spec/bit/$$corner/run.log $(RECORDS)/bit_$$corner.log; \
+	done
+
+# Reduced bank netlists against Magic's full ones at typ and slow_hot
+reduce_check: all
+	@mkdir -p $(RECORDS)
+	for corner in typ slow_hot; do \
+		/usr/bin/time -f "reduce_check $$corner: %e s wall, %U s user, %S s system" \
+			$(SIM) reduce_check --corner $$corner > $(RECORDS)/reduce_check_$$corner.txt 2>&1 \
+			|| { cat $(RECORDS)/reduce_check_$$corner.txt; exit 1; }; \
+		cat $(RECORDS)/reduce_check_$$corner.txt; \
 	done
 
 # Shifter drive and latch margin at every corner
