@@ -14,8 +14,8 @@ vport2 red_out 0 dc 0 ac 1 portnum 2 z0 50
 vport3 full_in 0 dc 0 ac 1 portnum 3 z0 50
 vport4 full_out 0 dc 0 ac 1 portnum 4 z0 50
 
-* Bank word, 0x7F to 0x80 at 100 ns and back at 700 ns for the transient;
-* the dc value is the 0x80 level, and alter sets each static word. Each bit
+* Bank word 0x7F, 0x80 at 100 ns and 0x7F again at 700 ns for the transient.
+* The dc value is the 0x80 level, and alter sets each static word. Each bit
 * leaves through 1 kohm to each line, about a kit buffer's output.
 vbit0 n0 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
 vbit1 n1 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 700n 0 700.2n {vdd})
@@ -151,10 +151,10 @@ set plot_high = $curplot
 * Transient from the static 0x7F state
 tran 1n 1.2u 0 1n
 linearize
-set plot_tran = $curplot
 
 * Settling time of each node after each edge, the last time that it leaves
-* its 1 % band, interpolated between samples; edges at samples 100 and 700
+* its 1 % band, interpolated between samples. The edges are at samples 100
+* and 700.
 let window_up = vector(600)
 let window_down = vector(501)
 let settle_worst = 0

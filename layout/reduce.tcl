@@ -493,9 +493,8 @@ proc reduce_pass {} {
     return $count
 }
 
-# Solve the net around some fixed nodes by conjugate gradients
-# Nodes neither unknown nor fixed are held at 0 V.
-proc solve {unknown fixed inject} {
+# Solve for the unknown nodes by conjugate gradients, every other node at 0 V
+proc solve {unknown inject} {
     global adjacent
     set count 0
     foreach node $unknown {
@@ -513,8 +512,6 @@ proc solve {unknown fixed inject} {
             set sum [expr {$sum + $siemens}]
             if {[info exists index($next)]} {
                 lappend row $index($next) $siemens
-            } elseif {[dict exists $fixed $next]} {
-                set current [expr {$current + $siemens * [dict get $fixed $next]}]
             }
         }
         lappend diagonal $sum
@@ -586,7 +583,7 @@ proc potentials {weights sinks} {
         set total [expr {$total + $weight}]
     }
     set inject [dict map {node weight} $weights {expr {$weight / $total}}]
-    return [solve $unknown {} $inject]
+    return [solve $unknown $inject]
 }
 
 # Join the fingers of each device in clusters

@@ -116,7 +116,70 @@ layout/banks.tcl draws both banks in Magic from the kit's device generators, wit
 
 ![Middle bank](doc/plots/bank_mid.png)
 
-Magic extracts each finger as a device of its own (986 hv nmos in the three banks against 48 instances in the schematic), and a sparams run took 1701 s instead of 230 s. For the vernier's runs, layout/compact.tcl merges the parallel fingers into one instance with m and sends the coupling capacitors under 0.1 fF (about 9 fF a bank) to vss, half at each end. Before the MIMs were enlarged, the merged netlist gave a range of 46.15 deg at 1.8 GHz at typ, where Magic's own netlist gave 46.1 deg, and grounding the small couplings moved the range by 0.01 deg and the step by 0.0002 deg. Parallel fingers merged with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of a single finger, which is pessimistic. Each bank's own settling row runs on Magic's netlist.
+Magic extracts each finger as a device of its own (986 hv nmos in the three banks against 48 instances in the schematic), and with wiring resistance (`parasitics = "rc"` in signoff/bank_end.toml and signoff/bank_mid.toml) it writes every piece of wiring as resistors, about 10,000 in bank_mid. Such a netlist simulates about four times slower than a capacitance-only one, so the vernier's runs use a reduced netlist of each bank, written by layout/reduce.tcl and described under Reduced bank netlists. Parallel fingers merged with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of a single finger, which is pessimistic. Each bank's own settling row runs on Magic's netlist.
+
+### Reduced bank netlists
+
+`make extracted` writes build/extracted/bank_end.reduced.spice and bank_mid.reduced.spice from Magic's netlists, and signoff/vernier.toml gives them to every vernier bench through the cells' `extracted` keys. You can run the reduction by hand:
+
+    tclsh layout/reduce.tcl build/extracted/bank_mid.spice build/extracted/bank_mid.reduced.spice
+
+It keeps the resistance on every path that carries current and removes what it can prove small. In order, it:
+
+1. drops resistors of 1e12 ohm and over (Magic's ties of floating pieces), unless a piece that carries a device would be left with no DC path;
+2. joins the fingers of each device in clusters, so that a cluster becomes one instance with m (areas averaged after each finger is turned to one orientation);
+3. collapses resistors under 0.01 ohm and eliminates every internal node whose time constant is under 0.1 ps and whose elimination adds no resistors (exact star-mesh elimination, its capacitance handed to its neighbours), and removes a floating piece with capacitance alone as an exact capacitive divider;
+4. prunes a resistor whose conductance is under 1e-5 of the total at both of its ends;
+5. sends to vss, half at each end, the couplings between two nets other than vss whose sum over all their pieces is under 0.1 fF.
+
+Every port and every net's labelled node (xbitK_gate_upper, xbitK_top and so on) keeps its name, so the benches can probe it. Garbled input (no `.subckt` or `.ends`, a value or line that cannot be read) stops the script with an error.
+
+Joining fingers is the step that costs accuracy. Shorting the terminals of all the fingers of a device would also short the wiring between them, and on the current drawing's spines that wiring drops as much as the fingers do (bit 7 of bank_mid sees 31 to 35 ohm from its MIM to its 164 drains). The script therefore solves each net with equal currents into the fingers and joins only fingers whose drain and source potentials for one ampere in all lie in the same 0.05 ohm step, and whose gate and bulk potentials lie in the same 1 ohm step. The options set every limit:
+
+| Option | Default | Sets |
+|---|---|---|
+| -spread | 0.05 ohm | step of drain and source potentials within which fingers are joined |
+| -control | 1 ohm | the same step for gate and bulk |
+| -fingers | 1 | 0 keeps every finger |
+| -short | 0.01 ohm | resistors collapsed into one node |
+| -tau | 1e-13 s | largest time constant of an eliminated node |
+| -degree | 30 | most neighbours of an eliminated node |
+| -prune | 1e-5 | conductance share under which a resistor is pruned |
+| -float | 1e12 ohm | resistors treated as floating ties |
+| -coupling | 0.1 fF | couplings sent to vss |
+| -ground | vss | ground net |
+| -bias | rhigh,rppd,rsil | device models that carry bias current only, never a sink of a net's current |
+| -keep | | glob pattern of further nodes to keep (repeatable) |
+
+The script prints one line with the element and node counts before and after.
+
+On the current drawing the reduction gives these counts (an element is a resistor, capacitor or device, and the merged capacitance-only netlist is the one that the vernier's runs used before):
+
+| Bank | Magic's netlist | Reduced | Capacitance only, fingers merged |
+|---|---|---|---|
+| bank_end | 5,399 elements, 1,222 nodes, 324 fingers | 3,106 elements, 798 nodes, 185 MOS instances | 689 elements, 83 nodes, 16 MOS instances |
+| bank_mid | 11,777 elements, 2,104 nodes, 648 fingers | 6,826 elements, 1,079 nodes, 246 MOS instances | 690 elements, 83 nodes, 16 MOS instances |
+
+The sparams bench (256 states) took 1,022 s, 244 s and 26 s of CPU time at typ on Magic's netlists, the reduced ones and the capacitance-only ones. Over its 256 states and 13 frequencies the reduced netlists gave S21 within 0.0016 dB and 0.017 deg of Magic's, and a range at 1.8 GHz 0.013 deg wider. They are about four times faster than Magic's, and still far slower than the capacitance-only ones, because the clusters that keep the phase within 0.02 deg are many. Coarser steps cut the instances (123 and 149 with -spread 0.1 and -control 3), but the largest phase difference then rises to 0.030 deg, and a four-state sparams run was not measurably faster.
+
+The reduce_check bench holds the reduced netlists against Magic's own on the whole line. Its deck (benches/reduce_check.sp) places two vernier lines side by side, one on the reduced banks and one on Magic's netlists under the names bank_end_full and bank_mid_full (build/extracted/*.full.spice and vernier_full.spice, written by `make extracted`). It compares bank words 0 and 255 and each bit alone at 1.8, 2.1 and 2.4 GHz, and then the settling time of every gate, top and mid node of every bit over the 0x7F to 0x80 step and back, to the last time that the node leaves its 1 % band. The reduction must hold these figures:
+
+| Figure | Largest difference between the two lines | Limit |
+|---|---|---|
+| reduce_check.loss_err_db | insertion loss | 0.05 dB |
+| reduce_check.phase_err_deg | S21 phase | 0.02 deg |
+| reduce_check.settle_err_pct | settling time of a node, share of Magic's | 5 % |
+
+The phase limit is tight because the step row's margin is 0.15 deg. The bench takes 12 to 14 CPU minutes a corner, too long for CI, so its figures are not rows, and `make reduce_check` runs it at typ and slow_hot. One run at each corner gave:
+
+| Corner | Loss | Phase | Settling time | Slowest node (Magic's) | CPU time |
+|---|---|---|---|---|---|
+| typ | 0.0016 dB | 0.0166 deg | 0.27 % | 208 ns | 815 s |
+| slow_hot | 0.0018 dB | 0.0154 deg | 0.59 % | 227 ns | 712 s |
+
+The largest phase differences are at words 255 and 128 (0.0166 and 0.0107 deg at typ), where the middle bank's largest bit is on.
+
+On the current drawing, whose rails are resistive, the sparams bench on the reduced netlists gives a range of 40.3 deg at 1.8 GHz and a worst loss of 7.65 dB at 2.4 GHz at typ, so range_1g8 and il_2g4 are listed in signoff/pending until the banks are drawn again. The Results table above is from the capacitance-only netlists.
 
 ### Shifter
 
@@ -155,7 +218,7 @@ CI installs what it uses, runs `make all` (the netlists, the map for d_cosim, th
 
 Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, the power-on state of the shifters, and the model's largest step.
 
-signoff/pending is empty: every row of the specification runs in CI and is met, and the records too long for CI are built as `make model_records`. The model's records (datasheet, Model records; one run of the target at commit 55bdd2e) give a largest step at 2.1 GHz of 0.618 to 0.749 deg over the four corners with each corner's own table, at most 0.756 deg with the typical table held at every corner, and at most 0.753 deg over 200 mismatch parts at slow_cold, each with its own table. With the 2.1 GHz table the step at 2.4 GHz reaches 0.950 deg at slow_cold, where no row limits it.
+signoff/pending holds range_1g8 and il_2g4, which the current drawing's resistive rails miss (see Reduced bank netlists). Every row of the specification runs in CI, and the records too long for CI are built as `make model_records`. The model's records (datasheet, Model records; one run of the target at commit 55bdd2e) give a largest step at 2.1 GHz of 0.618 to 0.749 deg over the four corners with each corner's own table, at most 0.756 deg with the typical table held at every corner, and at most 0.753 deg over 200 mismatch parts at slow_cold, each with its own table. With the 2.1 GHz table the step at 2.4 GHz reaches 0.950 deg at slow_cold, where no row limits it.
 
 ## Run times
 
