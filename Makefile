@@ -17,7 +17,7 @@ comma := ,
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all install netlists cosim osdi map extracted model_records bits shifter powerseq crossings iip3slope onset quiescent package characterise test signoff clean
+.PHONY: all install netlists cosim osdi map extracted model_records bits reduce_check shifter powerseq crossings iip3slope onset quiescent package characterise test signoff clean
 
 all: netlists cosim osdi layout extracted map
 
@@ -64,16 +64,29 @@ build/osdi/word_guess.osdi: benches/word_guess.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
 
-# Extract each drawn bank, then merge its parallel fingers for the vernier's runs
+# Extract each drawn bank with its wiring resistance, then reduce it for the
+# vernier's runs; the full netlist is also kept under its own subcircuit name
+# (bank_end_full), with a vernier that uses it, for the reduce_check bench
 EXTRACTED := build/extracted
-extracted: $(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
+BANKS_EXTRACTED := $(EXTRACTED)/bank_end.reduced.spice $(EXTRACTED)/bank_mid.reduced.spice
+CHECK_NETLISTS := $(EXTRACTED)/bank_end.full.spice $(EXTRACTED)/bank_mid.full.spice $(EXTRACTED)/vernier_full.spice
+extracted: $(BANKS_EXTRACTED) $(CHECK_NETLISTS)
 .PRECIOUS: $(EXTRACTED)/%.spice
 
 $(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
-$(EXTRACTED)/%.compact.spice: $(EXTRACTED)/%.spice layout/compact.tcl
-	tclsh layout/compact.tcl $< $@
+$(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl
+	tclsh layout/reduce.tcl $< $@
+
+$(EXTRACTED)/%.full.spice: $(EXTRACTED)/%.spice
+	sed -E 's/^(\.subckt|\.ends) $*( |$$)/\1 $*_full\2/' $< > $@
+	@grep -q '^\.subckt $*_full ' $@ || { echo "$@ has no .subckt $*_full line"; rm -f $@; exit 1; }
+
+$(EXTRACTED)/vernier_full.spice: spice/vernier.spice
+	@mkdir -p $(EXTRACTED)
+	sed -E 's/^(\.subckt|\.ends) vernier( |$$)/\1 vernier_full\2/; s/ (bank_end|bank_mid)$$/ \1_full/' $< > $@
+	@test $$(grep -cE ' bank_(end|mid)_full$$' $@) -eq 3 || { echo "$@ does not use both full banks"; rm -f $@; exit 1; }
 
 # Bit bench at typ and the two corners that bound Q and Con/Coff
 bits: all
@@ -81,6 +94,16 @@ bits: all
 	for corner in typ slow_hot fast_cold; do \
 		$(SIM) bit --corner $$corner > $(RECORDS)/bit_$$corner.txt || exit 1; cat $(RECORDS)/bit_$$corner.txt; \
 		cp build/signoff/vernier.sim.bit/spec/bit/$$corner/run.log $(RECORDS)/bit_$$corner.log; \
+	done
+
+# Reduced bank netlists against Magic's full ones at typ and slow_hot
+reduce_check: all
+	@mkdir -p $(RECORDS)
+	for corner in typ slow_hot; do \
+		/usr/bin/time -f "reduce_check $$corner: %e s wall, %U s user, %S s system" \
+			$(SIM) reduce_check --corner $$corner > $(RECORDS)/reduce_check_$$corner.txt 2>&1 \
+			|| { cat $(RECORDS)/reduce_check_$$corner.txt; exit 1; }; \
+		cat $(RECORDS)/reduce_check_$$corner.txt; \
 	done
 
 # Shifter drive and latch margin at every corner
@@ -113,7 +136,7 @@ crossings: $(CROSSING_RECORDS)
 
 # A record is kept when a row misses or is not measured, and the target then fails.
 $(RECORDS)/crossings/%.txt: $(NETLISTS) build/cosim/vernier_map.vvp crossings/crossings.toml \
-		$(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
+		$(BANKS_EXTRACTED)
 	@mkdir -p $(@D)
 	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@ 2>&1 || { tail -5 $@; echo "$*: incomplete" >> $@; exit 1; }
