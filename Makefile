@@ -76,8 +76,12 @@ extracted: $(BANKS_EXTRACTED) $(CHECK_NETLISTS)
 $(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
-$(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl
-	tclsh layout/reduce.tcl $< $@
+# Fingers are joined where their terminals lie within 1 ohm (drain, source)
+# and 10 ohm (gate, bulk) under equal finger currents: on the drawn banks that
+# keeps the line within 0.02 deg of Magic's netlist (make reduce_check)
+REDUCE_OPTIONS := -spread 1 -control 10
+$(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl Makefile
+	tclsh layout/reduce.tcl $(REDUCE_OPTIONS) $< $@
 
 $(EXTRACTED)/%.full.spice: $(EXTRACTED)/%.spice
 	sed -E 's/^(\.subckt|\.ends) $*( |$$)/\1 $*_full\2/' $< > $@

@@ -69,6 +69,9 @@ cwire_c6 c6 0 120f
 cwire_g7 g7 0 120f
 cwire_c7 c7 0 120f
 
+* KLU factors the bank's resistor mesh several times faster
+.options klu
+
 .control
 set num_threads=1
 save vdd vddh

@@ -18,7 +18,8 @@ vddh vddh 0 {vddh}
 * Hold every step at the 10 ps ceiling. The truncation-error control would
 * otherwise vary the step, and uneven sampling lays a comb on the product bins
 * far above the real products. The reduction refuses a record whose steps differ.
-.options trtol=1e6
+* KLU halves the time on the banks' resistor meshes.
+.options trtol=1e6 klu
 
 .control
 set num_threads=1

@@ -92,7 +92,7 @@ xguess_full6 n6 0 xfull.xshift6.db xfull.xshift6.cb xfull.xshift6.x xfull.xshift
 xguess_full7 n7 0 xfull.xshift7.db xfull.xshift7.cb xfull.xshift7.x xfull.xshift7.xb xfull.xshift7.y1
 + xfull.xshift7.pull_up xfull.xshift7.pull_up_stack xfull.xshift7.pull_down xfull.xshift7.pull_down_stack
 + xfull.xshift7.up_on xfull.xshift7.down_off xfull.g7 xfull.c7 word_guess_bit
-.options gminfactor=300
+.options gminfactor=300 klu
 
 .control
 pre_osdi $ROOT/build/osdi/word_guess.osdi

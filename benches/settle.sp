@@ -27,6 +27,8 @@ vddh vddh 0 {vddh}
 rport_in rf_in 0 50
 rport_out rf_out 0 50
 
+* KLU factors the reduced banks' resistor meshes several times faster
+.options klu
 .control
 set num_threads=1
 save xdut.g0 xdut.c0 xdut.g1 xdut.c1 xdut.g2 xdut.c2 xdut.g3 xdut.c3 xdut.g4 xdut.c4 xdut.g5 xdut.c5 xdut.g6 xdut.c6 xdut.g7 xdut.c7

@@ -6,16 +6,27 @@
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
-# Build the deck from the sparams bench
-set source [open benches/sparams.sp]
-set template [read $source]
-close $source
+# Build the deck from the sparams bench, with its state sweep inlined
+proc slurp {path} {
+    set source [open $path]
+    set text [read $source]
+    close $source
+    return $text
+}
+set template [slurp benches/sparams.sp]
+set states [slurp benches/sparams_states.spice]
+set include {.include $ROOT/benches/sparams_states.spice}
 set sweep "sp lin 13 1.8G 2.4G"
-if {[string first $sweep $template] < 0} {
-    puts stderr "trim: the sweep line '$sweep' is missing from benches/sparams.sp"
+if {[string first $include $template] < 0} {
+    puts stderr "trim: benches/sparams.sp does not include benches/sparams_states.spice"
     exit 1
 }
-set template [string map [list $sweep "sp lin 1 2.1G 2.1G" {$ROOT} $root] $template]
+if {[string first $sweep $states] < 0} {
+    puts stderr "trim: the sweep line '$sweep' is missing from benches/sparams_states.spice"
+    exit 1
+}
+set template [string map [list $include [string map [list $sweep "sp lin 1 2.1G 2.1G"] $states]] $template]
+set template [string map [list {$ROOT} $root] $template]
 set title_end [string first "\n" $template]
 set deck [string range $template 0 $title_end]
 append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
