@@ -76,10 +76,10 @@ extracted: $(BANKS_EXTRACTED) $(CHECK_NETLISTS)
 $(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
-# Fingers are joined where their terminals lie within 1 ohm (drain, source)
-# and 10 ohm (gate, bulk) under equal finger currents: on the drawn banks that
+# Fingers are joined where their terminals lie within 0.2 ohm (drain, source)
+# and 3 ohm (gate, bulk) under equal finger currents: on the drawn banks that
 # keeps the line within 0.02 deg of Magic's netlist (make reduce_check)
-REDUCE_OPTIONS := -spread 1 -control 10
+REDUCE_OPTIONS := -spread 0.2 -control 3
 $(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl Makefile
 	tclsh layout/reduce.tcl $(REDUCE_OPTIONS) $< $@
 
