@@ -25,9 +25,9 @@ all: netlists cosim osdi layout extracted map
 # The Python packages go into a virtual environment, because a system Python
 # that is externally managed refuses pip installs.
 install:
-	if ! command -v tclsh >/dev/null || ! command -v make >/dev/null \
+	if ! command -v tclsh >/dev/null || ! command -v make >/dev/null || ! test -x /usr/bin/time \
 			|| ! python3 -c 'import ensurepip' 2>/dev/null; then \
-		apt-get update -q && apt-get install -y -q --no-install-recommends tcl make python3-venv; \
+		apt-get update -q && apt-get install -y -q --no-install-recommends tcl make time python3-venv; \
 	fi
 	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q numpy scikit-rf matplotlib pytest klayout
@@ -172,7 +172,7 @@ PACKAGE_CORNERS := typ slow_hot slow_cold fast_cold
 PACKAGE_LGND := 0.25n,0.75n,1n,1.25n,1.5n,1.75n,2n,2.5n,3n,4n,5n,6n
 PACKAGE_CORES := 2
 PACKAGE_TIME := /usr/bin/time -a -o $(RECORDS)/package_timing.txt
-package: $(NETLISTS) build/osdi/word_guess.osdi $(EXTRACTED)/bank_end.compact.spice $(EXTRACTED)/bank_mid.compact.spice
+package: $(NETLISTS) build/osdi/word_guess.osdi $(BANKS_EXTRACTED)
 	@mkdir -p $(RECORDS)
 	rm -f $(RECORDS)/package_*.txt
 	$(PACKAGE_TIME) -f 'package nominal: %e s wall, %U s user, %S s system' \
