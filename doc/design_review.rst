@@ -225,3 +225,51 @@ now covers it.
        prints a figure that is not finite.
      - tests/test_sparams.py, tests/test_trim.py, tests/test_plots.py,
        tests/test_function.py.
+   * - DR-24
+     - blocker
+     - Extracted with wiring resistance, the first drawn banks gave a worst
+       loss at 2.4 GHz of 7.65, 8.85 and 6.55 dB and a range at 1.8 GHz of
+       40.3, 40.1 and 38.8 deg at typ, slow_hot and fast_cold. The rf rail was
+       3 um of Metal5 fed from one end, the ground one 2 um Metal2 rail with
+       a single pin, and each bit reached them through thin spines.
+     - Banks drawn again for their current (rf band on both thick metals fed
+       over the MSB, top-plate sheets, via arrays in every band, a TopMetal2
+       vss plane with three pins), and every block on the RF path signed off
+       with parasitics = "rc". The MSB's wiring is 0.56 ohm against the 0.25
+       ohm aimed at, and the rows are met with it.
+     - bank_end and bank_mid configurations (drc, lvs, pex, settle on Magic's
+       resistance netlist), every vernier row on the reduced resistance
+       netlists, and ``make bits`` for each bit's Q and series resistance.
+   * - DR-26
+     - major
+     - With the function bench's package (0.5 nH on vss) the return loss fell
+       from 14.3 to 11.2 to 11.9 dB, and ground bounce reached rf_out at each
+       update.
+     - vss pins on both sides of each bank and under its MSB. The datasheet
+       states the largest vss inductance that keeps the return loss at 10 dB
+       and the range at 45 deg.
+     - ``make package`` (the sparams_package bench at every corner and a
+       sweep of the vss lead), recorded in the datasheet.
+   * - DR-27
+     - major
+     - The gate and channel lines ran on a 1 um pitch with every gate line
+       beside a channel line (16 to 19 fF of coupling per bank), and a
+       channel edge kicked a floating gate line to 3.707 V at fast_cold.
+     - The gate lines and the channel lines are grouped, with a vss track
+       between the groups, so that no channel line runs beside a gate line
+       in the banks. The keeper on g during the driver's dead time is not
+       built yet.
+     - lvs of both banks (the shield is vss). The gate row on the switching
+       transient is not built yet.
+   * - DR-40
+     - major (plan)
+     - On Magic's full resistance netlists the transient benches would have
+       added about 17,000 CPU s, past 120 minutes on 2 cores, and four bank
+       states do not test the bits that set the step.
+     - Every vernier bench runs on netlists reduced by layout/reduce.tcl
+       (fingers joined within 0.2 and 3 ohm, internal nodes eliminated
+       exactly), which the reduce_check bench holds against Magic's netlists
+       on words 0 and 255 and each bit alone. The sweeps, settling and IIP3
+       decks factor with KLU. The map is routed before the sign-off starts.
+     - ``make reduce_check`` at typ and slow_hot (within 0.05 dB, 0.02 deg
+       and 5 % of settling time), and CI's CPU time in the README.

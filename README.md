@@ -95,35 +95,55 @@ Bit k of a bank is a cap_cmim from rf to node `top`, and two sg13_hv_nmos device
 
 The middle bank carries twice the capacitance of an end bank. Bits 0 to 4 are binary, and bits 5, 6 and 7 are each 1.5 LSB smaller than one LSB plus the sum of the bits below, so a carry overlaps instead of leaving a gap.
 
-The drawn switches carry a capacitance that the schematic does not: the kit's device cell couples its source and drain strips by about 0.59 fF for each neighbouring pair of 5 um fingers. On the extracted banks each switch's Coff is about 1.6 times its schematic value, so Con/Coff falls from 5.4 to about 3.3, and the range at 1.8 GHz first fell from 56.2 to 46.1 deg at typ. Every bit's MIM was then enlarged 12 % and the fixed caps cut by 100 fF (end) and 200 fF (middle), which restored the range (doc/failures.rst, F-26). Bit bench figures at 2.1 GHz, typical corner, extracted banks (the bit bench run once beside the CI run; `make bits` runs it at typ, slow_hot and fast_cold):
+The drawn switches carry a capacitance that the schematic does not: the kit's device cell couples its source and drain strips by about 0.59 fF for each neighbouring pair of 5 um fingers, and each large bit's top-plate sheet lies under the vss plane. On the extracted banks Con/Coff of bits 3 to 7 is 2.8 to 3.5 against 5.4 in the schematic. Every bit's MIM was therefore enlarged 12 % (doc/failures.rst, F-26), those of the bits under a sheet by 5 to 9 % more, and the fixed caps cut to 7.09 um (end) and 11.16 um (middle) square (F-35). The middle bank's MSB stops at the MIM generator's 30 um side. Bit bench figures at 2.1 GHz, typical corner, on the reduced resistance netlists (`signoff sim signoff/vernier.toml bit --corner typ` at commit 584f992; `make bits` runs it at typ, slow_hot and fast_cold):
 
 | Bank | LSB step | All off | All on | Q all on | Con/Coff, bits 3 to 7 |
 |---|---|---|---|---|---|
-| end | 3.47 fF | 533 fF | 1497 fF | 17.9 | 3.4 to 3.6 |
-| middle | 7.14 fF | 1032 fF | 2966 fF | 17.9 | 3.4 to 3.6 |
+| end | 3.50 fF | 604 fF | 1569 fF | 15.1 | 2.8 to 3.5 |
+| middle | 7.20 fF | 1167 fF | 3054 fF | 15.0 | 2.8 to 3.2 |
 
-Every bit has an on-state Q of at least 13.6 at typ. The three smallest cells of the end bank have Con/Coff of 2.1, 2.5 and 2.9, because the bias resistors and the device cell add fixed capacitance. The map absorbs this, and the range and step rows are met with it. Gate and channel nodes settle with time constants of at most 36 ns at typ.
+The three smallest cells of the end bank have Con/Coff of 2.0, 2.4 and 2.9, because the bias resistors and the device cell add fixed capacitance. The map absorbs this, and the range and step rows are met with it. Gate and channel nodes settle with time constants of at most 40 ns at typ.
 
 ### Drawn banks
 
-layout/banks.tcl draws both banks in Magic from the kit's device generators, with every size read from the two schematics. Each bit's MIM sits above its own switch units, in weight order along the rf rail, with the bias resistors beside them. Every unit is the same generated device pair, so a switch scales by whole units. The PNGs are made by `make layout_plots`.
+layout/banks.tcl draws both banks in Magic from the kit's device generators, with every size read from the two schematics. The drawing follows the RF current, which enters at the rf pin, passes through one bit and leaves by vss:
+
+- The rf node is a band 10 um tall on TopMetal1 and TopMetal2 across the top of the bank, with the rf pin over the MSB, where the coils meet the bank. The MSB sits under the pin and the other bits alternate either side of it, largest nearest, so the MSB's gradient error is also centred.
+- Each MIM hangs from the band. Its Metal5 plate, which is on rf, rises into the band and reaches it through TopVia1 along the plate's whole width.
+- Each switch grid hangs under its own MIM. Every other row of units is mirrored, so that two rows share one band: a top band carries Metal2 to Metal5 under the top plate, and a vss band carries Metal1 to Metal5 with via arrays at every level.
+- The top plate of each bit with more than one row is a TopMetal1 sheet from its MIM over the whole grid, with TopVia1 down into every top band. The vss bands rise through holes in the sheet to TopMetal1 islands and TopVia2.
+- vss is a TopMetal2 plane over the grids and everything below them, slotted where it would otherwise run solid for 30 um (Slt.c). It carries a vss pin at each side of the bank and one under the MSB.
+- The bias resistors hang under their grids and end on the gate and channel lines at the bottom. The eight gate lines and the eight channel lines are grouped, with a vss track between the two groups, so that no channel line lies next to a gate line.
 
 | Bank | Area | Size | Extracted wiring |
 |---|---|---|---|
-| bank_end | 33,374 um2 | 245.9 x 135.7 um | 1288 fF |
-| bank_mid | 45,273 um2 | 298.1 x 151.8 um | 2042 fF |
+| bank_end | AREA_END | 245.0 x 147.5 um | WIRING_END |
+| bank_mid | AREA_MID | 297.6 x 163.6 um | WIRING_MID |
 
 ![End bank](doc/plots/bank_end.png)
 
 ![Middle bank](doc/plots/bank_mid.png)
 
-Magic extracts each finger as a device of its own (986 hv nmos in the three banks against 48 instances in the schematic), and with wiring resistance (`parasitics = "rc"` in signoff/bank_end.toml and signoff/bank_mid.toml) it writes every piece of wiring as resistors, about 10,000 in bank_mid. Such a netlist simulates about four times slower than a capacitance-only one, so the vernier's runs use a reduced netlist of each bank, written by layout/reduce.tcl and described under Reduced bank netlists. Parallel fingers merged with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of a single finger, which is pessimistic. Each bank's own settling row runs on Magic's netlist.
+Both banks are signed off on Magic's extraction with wiring resistance (`parasitics = "rc"`), in their own configurations (drc, lvs, pex, and the settling row on Magic's netlist) and in the vernier's. The table gives each bit's Q and series resistance when on, at 2.1 GHz and typ, from the bit bench on the reduced resistance netlists, and the part of that resistance that the wiring adds, taken against the same drawing extracted with capacitance alone (one run of each at commit 584f992). The drawing aimed at 0.25 ohm of wiring on the middle MSB's path and twice as much for each bit of half the weight.
+
+| Bit | Q, end | Rs, end | Wiring, end | Q, middle | Rs, middle | Wiring, middle | Wiring aimed at, middle |
+|---|---|---|---|---|---|---|---|
+| 0 | 12.6 | 862 ohm | 28.7 ohm | 12.9 | 476 ohm | 20.4 ohm | 32 ohm |
+| 1 | 12.9 | 478 ohm | 22.0 ohm | 12.8 | 256 ohm | 17.4 ohm | 16 ohm |
+| 2 | 12.7 | 257 ohm | 18.7 ohm | 13.4 | 126 ohm | 10.6 ohm | 8 ohm |
+| 3 | 13.1 | 129 ohm | 12.9 ohm | 13.2 | 59.2 ohm | 4.28 ohm | 4 ohm |
+| 4 | 13.2 | 59.1 ohm | 4.21 ohm | 13.7 | 29.3 ohm | 2.59 ohm | 2 ohm |
+| 5 | 13.7 | 30.7 ohm | 2.56 ohm | 13.7 | 15.4 ohm | 1.49 ohm | 1 ohm |
+| 6 | 13.7 | 15.4 ohm | 1.49 ohm | 13.7 | 7.84 ohm | 0.88 ohm | 0.5 ohm |
+| 7 | 13.8 | 7.83 ohm | 0.87 ohm | 13.8 | 4.05 ohm | 0.56 ohm | 0.25 ohm |
+
+The wiring misses that aim by a factor of up to 2.2, at the middle MSB. A DC solve of Magic's resistor network for that bit (a one-off numpy script over the extraction's node list, not kept in the project) puts 0.09 ohm on the rf side, 0.07 ohm of it in the Metal5 plate around the single point at which the extraction attaches the MIM, 0.16 ohm on the top side and 0.13 ohm on the vss side, most of both in the 0.2 um Metal2 straps and the device cell's own source and drain metal inside the units, and 0.04 ohm between the two devices. The via arrays and the thick metals take little, and bands 4 um tall instead of 3 um took only 0.04 ohm off the path. Splitting the large MIMs and doubling the straps inside each unit are the next steps. The rows do not need the aim: the all-on Q is 15.0 against 17.1 with capacitance alone, and the worst loss at 2.4 GHz is met with 0.5 dB to spare at slow_hot. The earlier drawing's wiring had taken the middle MSB's Q to 1.05 (F-34).
 
 ### Reduced bank netlists
 
-`make extracted` writes build/extracted/bank_end.reduced.spice and bank_mid.reduced.spice from Magic's netlists, and signoff/vernier.toml gives them to every vernier bench through the cells' `extracted` keys. You can run the reduction by hand:
+Magic's resistance netlists (5,021 elements for bank_end and 12,742 for bank_mid) simulate about six times slower than the capacitance-only ones, so every vernier row runs on netlists reduced by layout/reduce.tcl. `make extracted` writes build/extracted/bank_end.reduced.spice and bank_mid.reduced.spice, and signoff/vernier.toml gives them to every vernier bench through the cells' `extracted` keys. You can run the reduction by hand:
 
-    tclsh layout/reduce.tcl build/extracted/bank_mid.spice build/extracted/bank_mid.reduced.spice
+    tclsh layout/reduce.tcl -spread 0.2 -control 3 build/extracted/bank_mid.spice build/extracted/bank_mid.reduced.spice
 
 It keeps the resistance on every path that carries current and removes what it can prove small. In order, it:
 
@@ -135,7 +155,7 @@ It keeps the resistance on every path that carries current and removes what it c
 
 Every port and every net's labelled node (xbitK_gate_upper, xbitK_top and so on) keeps its name, so the benches can probe it. Garbled input (no `.subckt` or `.ends`, a value or line that cannot be read) stops the script with an error.
 
-Joining fingers is the step that costs accuracy. Shorting the terminals of all the fingers of a device would also short the wiring between them, and on the current drawing's spines that wiring drops as much as the fingers do (bit 7 of bank_mid sees 31 to 35 ohm from its MIM to its 164 drains). The script therefore solves each net with equal currents into the fingers and joins only fingers whose drain and source potentials for one ampere in all lie in the same 0.05 ohm step, and whose gate and bulk potentials lie in the same 1 ohm step. The options set every limit:
+Joining fingers is the step that costs accuracy, because shorting the terminals of all the fingers of a device would also short the wiring between them. The script therefore solves each net with equal currents into the fingers and joins only fingers whose drain and source potentials for one ampere in all lie in the same step (`-spread`), and whose gate and bulk potentials lie in the same step (`-control`). `make extracted` sets 0.2 ohm and 3 ohm. The options set every limit:
 
 | Option | Default | Sets |
 |---|---|---|
@@ -154,33 +174,17 @@ Joining fingers is the step that costs accuracy. Shorting the terminals of all t
 
 The script prints one line with the element and node counts before and after.
 
-On the current drawing the reduction gives these counts (an element is a resistor, capacitor or device, and the merged capacitance-only netlist is the one that the vernier's runs used before):
 
-| Bank | Magic's netlist | Reduced | Capacitance only, fingers merged |
-|---|---|---|---|
-| bank_end | 5,399 elements, 1,222 nodes, 324 fingers | 3,106 elements, 798 nodes, 185 MOS instances | 689 elements, 83 nodes, 16 MOS instances |
-| bank_mid | 11,777 elements, 2,104 nodes, 648 fingers | 6,826 elements, 1,079 nodes, 246 MOS instances | 690 elements, 83 nodes, 16 MOS instances |
+The reduced netlists have 1,903 elements and 401 nodes (end) and 4,913 elements and 471 nodes (middle). Parallel fingers joined with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of fewer, larger devices, which is pessimistic. Each bank's own settling row runs on Magic's full netlist. The sweeps, the settling decks and the IIP3 deck factor the matrix with KLU, which is two to three times faster on the banks' resistor meshes and left every state file the same.
 
-The sparams bench (256 states) took 1,022 s, 244 s and 26 s of CPU time at typ on Magic's netlists, the reduced ones and the capacitance-only ones. Over its 256 states and 13 frequencies the reduced netlists gave S21 within 0.0016 dB and 0.017 deg of Magic's, and a range at 1.8 GHz 0.013 deg wider. They are about four times faster than Magic's, and still far slower than the capacitance-only ones, because the clusters that keep the phase within 0.02 deg are many. Coarser steps cut the instances (123 and 149 with -spread 0.1 and -control 3), but the largest phase difference then rises to 0.030 deg, and a four-state sparams run was not measurably faster.
+The reduce_check bench (`make reduce_check`, benches/reduce_check.sp) places a whole line on the reduced banks beside one on Magic's netlists (renamed bank_end_full and bank_mid_full by `make extracted`) and compares them on bank words 0 and 255 and each bit alone at 1.8, 2.1 and 2.4 GHz, and on the settling time of every gate, top and mid node over the 0x7F to 0x80 step and back. The phase limit is tight because the step row's margin is 0.15 deg. The bench takes about 4 CPU minutes a corner, so it is a design bench and not a row of CI. One run of each corner at commit 584f992:
 
-The reduce_check bench holds the reduced netlists against Magic's own on the whole line. Its deck (benches/reduce_check.sp) places two vernier lines side by side, one on the reduced banks and one on Magic's netlists under the names bank_end_full and bank_mid_full (build/extracted/*.full.spice and vernier_full.spice, written by `make extracted`). It compares bank words 0 and 255 and each bit alone at 1.8, 2.1 and 2.4 GHz, and then the settling time of every gate, top and mid node of every bit over the 0x7F to 0x80 step and back, to the last time that the node leaves its 1 % band. The reduction must hold these figures:
+| Corner | Loss | Phase | Settling time | Limit |
+|---|---|---|---|---|
+| typ | 0.0059 dB | 0.0098 deg | 0.35 % | 0.05 dB, 0.02 deg, 5 % |
+| slow_hot | 0.0065 dB | 0.0179 deg | 0.54 % | 0.05 dB, 0.02 deg, 5 % |
 
-| Figure | Largest difference between the two lines | Limit |
-|---|---|---|
-| reduce_check.loss_err_db | insertion loss | 0.05 dB |
-| reduce_check.phase_err_deg | S21 phase | 0.02 deg |
-| reduce_check.settle_err_pct | settling time of a node, share of Magic's | 5 % |
-
-The phase limit is tight because the step row's margin is 0.15 deg. The bench takes 12 to 14 CPU minutes a corner, too long for CI, so its figures are not rows, and `make reduce_check` runs it at typ and slow_hot. One run at each corner gave:
-
-| Corner | Loss | Phase | Settling time | Slowest node (Magic's) | CPU time |
-|---|---|---|---|---|---|
-| typ | 0.0016 dB | 0.0166 deg | 0.27 % | 208 ns | 815 s |
-| slow_hot | 0.0018 dB | 0.0154 deg | 0.59 % | 227 ns | 712 s |
-
-The largest phase differences are at words 255 and 128 (0.0166 and 0.0107 deg at typ), where the middle bank's largest bit is on.
-
-On the current drawing, whose rails are resistive, the sparams bench on the reduced netlists gives a range of 40.3 deg at 1.8 GHz and a worst loss of 7.65 dB at 2.4 GHz at typ, so range_1g8 and il_2g4 are listed in signoff/pending until the banks are drawn again. The Results table above is from the capacitance-only netlists.
+Joining fingers more coarsely left more phase error at slow_hot: 0.0235 deg within 0.5 ohm and 5 ohm, and 0.0287 deg within 1 ohm and 10 ohm.
 
 ### Shifter
 
