@@ -42,18 +42,21 @@ Sources of the figures
 
 Every figure below names its source:
 
-- **extracted** figures come from the banks as drawn in Magic and extracted,
-  with the shifters, coils and top-level routing as schematic (transistors
-  with junction areas and 120 fF of estimated wire on each line);
+- **extracted** figures come from the banks as drawn in Magic and extracted
+  with their wiring resistance, through the reduced netlists that the README
+  describes, with the shifters, coils and top-level routing as schematic
+  (transistors with junction areas and 120 fF of estimated wire on each
+  line);
 - **schematic** figures come from the xschem netlists alone;
 - **model** figures come from the real-number model, whose parameters come
   from block runs on the extracted banks at the same corner.
 
-Unless a table says otherwise, figures come from the CI run of commit 372d3e0
-(a clean clone, `signoff run` on every configuration). The CI run of commit
-59559d3, after the state sweeps were made to converge directly, gave every
-row's worst, least and greatest figure the same to the printed digit as the
-run of commit d3ce694.
+Unless a table says otherwise, figures come from `signoff run` on every
+configuration at commit 584f992, whose rows a CI run on a clean clone of a
+later commit with the same circuits repeated (README, Run times). A table
+that still comes from the drawing before the banks were redrawn for their
+RF current says so. That drawing was extracted with capacitance alone, and
+its figures do not hold for the banks as drawn now (doc/failures.rst, F-34).
 
 Pins
 ----
@@ -106,6 +109,12 @@ Pins
      -
      - RF ground and substrate
 
+Each bank has its rf pin on TopMetal2 over its MSB, where the coils' ends
+meet it, and vss on its TopMetal2 plane at both sides and under the MSB.
+Bring every vss pin to the package's ground bonds, and place the bonds next
+to the banks' bottom edge, because the vss lead is in series with every
+shunt arm (S-parameters in the package).
+
 Operating conditions
 --------------------
 
@@ -138,8 +147,10 @@ fast_cold (ff, bcs, 1.32 V, 3.6 V, -40 C).
 Electrical characteristics
 --------------------------
 
-Extracted banks, CI run of commit 372d3e0. The step rows hold over 20
-mismatch samples at each corner, each with its own trim table.
+Extracted banks with wiring resistance (the reduced netlists, held within 0.02
+deg of Magic's own, see the README), `signoff run` of commit 584f992. The step
+rows hold over 20 mismatch samples at each corner, each with its own trim
+table.
 
 .. list-table::
    :header-rows: 1
@@ -152,64 +163,64 @@ mismatch samples at each corner, each with its own trim table.
      - fast_cold
    * - Phase range at 1.8 GHz (deg)
      - at least 45
-     - 54.5
-     - 58.4
-     - 59.2
-     - 50.0
+     - 52.5
+     - 56.3
+     - 57.3
+     - 47.8
    * - Phase range at 2.1 and 2.4 GHz (deg)
      -
-     - 66.9, 81.2
-     - 71.6, 86.6
-     - 73.3, 89.7
-     - 61.0, 73.8
+     - 64.7, 78.7
+     - 69.2, 83.9
+     - 71.4, 87.6
+     - 58.7, 71.2
    * - Largest step after the map, 2.1 GHz (deg)
      - at most 0.9
-     - 0.679
-     - 0.727
-     - 0.749
-     - 0.618
+     - 0.653
+     - 0.697
+     - 0.712
+     - 0.585
    * - Same, 20 mismatch samples (deg)
      - at most 0.9
-     - 0.677 to 0.682
-     - 0.725 to 0.730
-     - 0.744 to 0.751
-     - 0.617 to 0.620
+     - 0.645 to 0.656
+     - 0.693 to 0.704
+     - 0.709 to 0.718
+     - 0.582 to 0.590
    * - Largest step of the reset table, before the map (deg)
      -
-     - 0.734
-     - 0.793
-     - 0.798
-     - 0.667
+     - 0.695
+     - 0.751
+     - 0.767
+     - 0.626
    * - Worst insertion loss at 2.4 GHz (dB)
      - at most 4.5
-     - 2.16
-     - 3.56
-     - 2.08
-     - 1.40
+     - 2.47
+     - 3.98
+     - 2.43
+     - 1.62
    * - Least return loss, both ports, 1.8 to 2.4 GHz (dB)
      - at least 10
-     - 14.4
+     - 14.9
+     - 15.1
      - 14.8
-     - 14.3
-     - 14.4
+     - 14.7
    * - Loss spread over all states, 2.4 GHz (dB)
      - 1.5, stretch
-     - 1.47
-     - 2.71
-     - 1.53
-     - 0.81
+     - 1.79
+     - 3.12
+     - 1.89
+     - 1.06
    * - Settling error 500 ns after 0x7F to 0x80 and back (%)
      - at most 1
-     - 0.0006
-     - 0.0016
-     - 0.049
-     - 0.00003
+     - 0.0019
+     - 0.0045
+     - 0.099
+     - 0.00012
    * - Slowest gate or channel node to 1 % (ns)
      -
-     - 207
      - 226
-     - 315
-     - 167
+     - 246
+     - 343
+     - 183
 
 IIP3 (two tones at 2.1 GHz, 0 dBm per tone, extracted banks, same run):
 
@@ -224,25 +235,25 @@ IIP3 (two tones at 2.1 GHz, 0 dBm per tone, extracted banks, same run):
      - fast_cold
    * - IIP3, every bit off (dBm)
      - at least 20 (stretch 30)
-     - 40.3
-     - 38.7
-     - 39.9
-     - 41.5
+     - 41.4
+     - 39.8
+     - 41.0
+     - 42.7
    * - IIP3, every bit on (dBm)
      - at least 20 (stretch 30)
-     - 55.9
-     - 50.2
-     - 52.5
-     - 60.9
+     - 55.1
+     - 49.5
+     - 51.7
+     - 60.1
 
-The loss spread is a stretch figure and is missed at the hot and slow corners,
-where the switches' on-resistance rises.
+The loss spread is a stretch figure and is missed at every corner but
+fast_cold, where the switches' on-resistance and the wiring's are lowest.
 
 Curves
 ~~~~~~
 
 Phase lag from bank word 0 and insertion loss against the bank word, at 1.8,
-2.1 and 2.4 GHz (extracted banks, typ, CI run of commit 372d3e0):
+2.1 and 2.4 GHz (extracted banks, typ, `signoff run` of commit 584f992):
 
 .. image:: plots/phase_loss.png
    :alt: phase and loss against bank word
@@ -256,10 +267,12 @@ Steps at 2.1 GHz
 ~~~~~~~~~~~~~~~~
 
 The reset table maps phase word p to bank word {p, p[6]}. It works at once
-after reset, with steps up to 0.80 deg at slow_cold, because the carries of
-bits 5 to 7 overlap. The trimmed table picks 128 of the 256 bank states with
-the phase rising, so the largest step falls to the figures above (extracted
-banks, typ, CI run of commit 372d3e0):
+after reset, with steps up to 0.77 deg at slow_cold, because the carries of
+bits 5 to 7 overlap. At the midscale carry (words 63 to 64) the reset table
+steps back by about 0.13 deg, because the middle bank's MSB is 6.5 LSB
+smaller than the bits below it together. The trimmed table picks 128 of the
+256 bank states with the phase rising, so the largest step falls to the
+figures above (extracted banks, typ, same run):
 
 .. image:: plots/steps.png
    :alt: steps before and after the map
@@ -273,7 +286,7 @@ gate, so for a short time after a change the bank holds more capacitance than
 either end state. The whole-circuit run (function bench: the map in Icarus
 through ngspice's d_cosim, kit buffers, shifters and extracted banks, with the
 package) gives the largest swing of the cycle-by-cycle phase beyond its settled
-end values at each transition (CI run of commit d3ce694):
+end values at each transition (`signoff run` of commit 584f992):
 
 .. list-table::
    :header-rows: 1
@@ -284,30 +297,30 @@ end values at each transition (CI run of commit d3ce694):
      - slow_cold
      - fast_cold
    * - 0 to 127
-     - 4.3 deg
-     - 1.4 deg
-     - 1.1 deg
      - 5.0 deg
+     - 1.6 deg
+     - 0.4 deg
+     - 4.5 deg
    * - 127 to 0
-     - 0.2 deg
-     - 0.1 deg
-     - 0.03 deg
-     - 0.1 deg
+     - 0.07 deg
+     - 0.06 deg
+     - 0.04 deg
+     - 0.28 deg
    * - 0 to 85
      - 3.7 deg
-     - 1.5 deg
-     - 2.7 deg
-     - 6.1 deg
+     - 1.7 deg
+     - 2.9 deg
+     - 5.5 deg
    * - 85 to 63
-     - 19.9 deg
-     - 19.9 deg
-     - 21.9 deg
-     - 18.5 deg
+     - 19.6 deg
+     - 19.2 deg
+     - 21.7 deg
+     - 18.2 deg
    * - 63 to 64, midscale
-     - 27.7 deg
-     - 26.1 deg
-     - 30.7 deg
-     - 27.3 deg
+     - 26.8 deg
+     - 24.4 deg
+     - 29.7 deg
+     - 26.3 deg
 
 The same run holds the whole circuit's span and its middle words:
 
@@ -322,16 +335,16 @@ The same run holds the whole circuit's span and its middle words:
      - fast_cold
    * - Span at 2.1 GHz, phase words 0 to 127 (deg)
      - at least 45
-     - 71.7
-     - 76.4
-     - 78.0
-     - 65.7
+     - 68.9
+     - 73.6
+     - 75.6
+     - 62.9
    * - Phase words 85, 63 and 64 against the line's shape (% of span)
      - at most 5
-     - 0.57
-     - 0.37
-     - 0.49
-     - 0.60
+     - 0.70
+     - 0.84
+     - 0.82
+     - 0.63
    * - Bank words on b0 to b7 that differ from the reset table
      - 0
      - 0
@@ -340,7 +353,7 @@ The same run holds the whole circuit's span and its middle words:
      - 0
 
 The run's 10 ps step reads the span about 0.5 deg high, as a run at typ with
-finer steps showed.
+finer steps showed on the earlier drawing.
 
 The midscale step swings furthest, because the bits that turn on (0 and 7)
 close before the six that turn off have opened. A control loop that steps the
@@ -360,29 +373,29 @@ pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
      - slow_cold
      - fast_cold
    * - Charge from vddh, midscale step
-     - 32.5 pC
-     - 28.8 pC
-     - 29.2 pC
-     - 36.8 pC
+     - 33.1 pC
+     - 29.3 pC
+     - 29.7 pC
+     - 37.5 pC
    * - Peak current from vddh, midscale step
-     - 8.4 mA
-     - 5.7 mA
-     - 6.3 mA
-     - 12.5 mA
+     - 8.6 mA
+     - 5.9 mA
+     - 6.0 mA
+     - 13.0 mA
    * - Ground bounce on vss, whole run
-     - 20.0 mV
-     - 19.5 mV
-     - 16.5 mV
-     - 25.1 mV
+     - 19.8 mV
+     - 17.7 mV
+     - 15.5 mV
+     - 23.6 mV
    * - Droop of vdd and of vddh
-     - 23.8, 28.3 mV
-     - 23.4, 26.8 mV
-     - 19.8, 21.6 mV
-     - 30.1, 34.3 mV
+     - 21.8, 24.4 mV
+     - 21.1, 24.0 mV
+     - 17.2, 17.9 mV
+     - 25.7, 32.2 mV
 
 The vss bond wires carry the banks' RF return current as well, so they sit in
-series with every shunt arm and add to the span (71.7 deg at typ with two
-wires, against 66.9 deg on an ideal ground). You must trim the part in the
+series with every shunt arm and add to the span (68.9 deg at typ with two
+wires, against 64.7 deg on an ideal ground). You must trim the part in the
 package it works in, and give vss as many bond wires as the package allows.
 
 S-parameters in the package
@@ -500,7 +513,7 @@ With codes static and the clock running at 50 MHz, the current from both
 supplies is the transistors' leakage and the map's clock gates. The map's
 share comes from its routed netlist, with its clock tree and extracted wire
 capacitance, at the typical Liberty (OpenROAD's power report through
-flow/map_power.tcl, CI run of commit d3ce694):
+flow/map_power.tcl, `signoff run` of commit 584f992):
 
 .. list-table::
    :header-rows: 1
@@ -589,9 +602,9 @@ on-resistance drop. At fast_cold the upper device's gate holds 3.60 V to its
 channel and peaks at 3.605 V with two tones of 0 dBm (iip3 bench). The sg13_hv
 devices are 3.3 V devices, and the kit's documents on this machine give no
 absolute maximum that could be read; the held value is the top of the vddh
-range. An off stack holds at most 1.42 V drain to source on its lower device
-at fast_cold, and its channel nodes stay at least 0.56 V above ground at
-slow_cold (iip3 bench, CI run of commit 372d3e0).
+range. An off stack holds at most 1.43 V drain to source on its lower device
+at fast_cold, and its channel nodes stay at least 0.59 V above ground at
+slow_cold (iip3 bench, `signoff run` of commit 584f992).
 
 The third-order slope was checked between -10 and 0 dBm per tone at typ
 (`make iip3slope`, on the schematic banks before they were drawn): the all-on
@@ -610,7 +623,7 @@ three gates see the clock. Reset loads the table with the linear map and
 clears the bank word.
 
 Through the kit's stock OpenROAD flow at 50 MHz with a 5 % derate
-(flow/map_flow.tcl, CI run of commit d3ce694):
+(flow/map_flow.tcl, `signoff run` of commit 584f992):
 
 .. list-table::
    :header-rows: 1
@@ -661,12 +674,12 @@ Area
      - Size
      - Source
    * - bank_end (two instances)
-     - 33,374 um2
-     - 245.9 x 135.7 um
+     - 36,142 um2
+     - 245.0 x 147.5 um
      - drawn
    * - bank_mid
-     - 45,273 um2
-     - 298.1 x 151.8 um
+     - 48,521 um2
+     - 297.6 x 163.6 um
      - drawn
    * - vernier_map
      - 200,397 um2 core
@@ -705,8 +718,8 @@ between them.
                          .return_out_db(rl_out));
 
 Run it with `+model_params=FILE`. Against the transistors over the 128 trim
-table entries at 2.1 GHz (model bench, CI run of commit d3ce694, extracted
-banks):
+table entries at 2.1 GHz (model bench, `signoff run` of commit 584f992,
+extracted banks):
 
 .. list-table::
    :header-rows: 1
@@ -719,26 +732,38 @@ banks):
      - fast_cold
    * - RMS phase error (deg)
      - at most 0.3
-     - 0.0010
-     - 0.0017
-     - 0.0006
-     - 0.0007
+     - 0.0042
+     - 0.0071
+     - 0.0045
+     - 0.0027
    * - Largest phase error (deg)
      -
-     - 0.0022
+     - 0.011
+     - 0.019
+     - 0.012
+     - 0.0069
+   * - Largest loss error (dB)
+     -
+     - 0.0054
+     - 0.0060
+     - 0.0067
      - 0.0045
-     - 0.0015
-     - 0.0014
    * - Model's largest step along the table (deg)
      -
-     - 0.679
-     - 0.727
-     - 0.749
-     - 0.618
+     - 0.653
+     - 0.697
+     - 0.712
+     - 0.585
 
-Over all 256 states and 13 frequencies at typ, the model was within 0.0025 deg
-of phase, 0.0014 dB of loss and 0.026 dB of return loss of a sweep of the
-whole vernier (one comparison run beside the CI runs). The model leaves out the shifters' own output impedance, which
+The error is larger than on the capacitance-only banks (0.0010 to 0.0017 deg
+RMS). The model adds each bit's change from the all-off state on its own,
+which probably holds less exactly now that the bits share resistive wiring
+(the rf band and the vss plane).
+
+On the drawing before the banks were redrawn, over all 256 states and 13
+frequencies at typ, the model was within 0.0025 deg of phase, 0.0014 dB of
+loss and 0.026 dB of return loss of a sweep of the whole vernier (one
+comparison run beside the CI runs). The model leaves out the shifters' own output impedance, which
 the banks' bias resistors isolate from the RF path.
 
 Model records
@@ -750,7 +775,8 @@ model's parameters from block runs of the extracted banks at its corner or
 mismatch sample, sweeps the model over the 256 bank words at 1.8, 2.1 and 2.4
 GHz, searches that run's own table at 2.1 GHz and takes the largest step
 along it at each frequency. The figures below are the model's, from one run of
-the target at commit 55bdd2e; the records are in build/records.
+the target at commit 55bdd2e, on the drawing before the banks were redrawn
+(capacitance-only extraction); the records are in build/records.
 
 Largest step with each corner's own 2.1 GHz table (deg):
 

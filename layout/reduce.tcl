@@ -149,7 +149,7 @@ if {!$ends} {
 }
 
 # Count what came in
-proc census {resistors capacitors devices} {
+proc node_set {resistors capacitors devices} {
     set seen [dict create]
     foreach element [concat $resistors $capacitors] {
         dict set seen [lindex $element 1] 1
@@ -160,6 +160,10 @@ proc census {resistors capacitors devices} {
             dict set seen $node 1
         }
     }
+    return $seen
+}
+proc census {resistors capacitors devices} {
+    set seen [node_set $resistors $capacitors $devices]
     return [list [expr {[llength $resistors] + [llength $capacitors] + [llength $devices]}] [dict size $seen]]
 }
 lassign [census $resistors $capacitors $devices] elements_before nodes_before
@@ -183,16 +187,7 @@ set protected [dict create 0 1]
 foreach port $ports {
     dict set protected $port 1
 }
-set all_nodes [dict create]
-foreach element [concat $resistors $capacitors] {
-    dict set all_nodes [lindex $element 1] 1
-    dict set all_nodes [lindex $element 2] 1
-}
-foreach device $devices {
-    foreach node [lindex $device 1] {
-        dict set all_nodes $node 1
-    }
-}
+set all_nodes [node_set $resistors $capacitors $devices]
 dict for {node -} $all_nodes {
     set base [root $node]
     if {$base ne $node && [dict exists $all_nodes $base]} {
@@ -327,21 +322,19 @@ proc internal {node} {
     global protected terminal
     expr {![dict exists $protected $node] && ![dict exists $terminal $node]}
 }
-proc total {node} {
-    global coupled
+proc summed {table node} {
+    upvar #0 $table values
     set sum 0.0
-    foreach farad [dict values $coupled($node)] {
-        set sum [expr {$sum + $farad}]
+    foreach value [dict values $values($node)] {
+        set sum [expr {$sum + $value}]
     }
     return $sum
 }
+proc total {node} {
+    return [summed coupled $node]
+}
 proc conductance {node} {
-    global adjacent
-    set sum 0.0
-    foreach siemens [dict values $adjacent($node)] {
-        set sum [expr {$sum + $siemens}]
-    }
-    return $sum
+    return [summed adjacent $node]
 }
 proc forget {node} {
     global adjacent coupled
@@ -367,6 +360,21 @@ proc merge {a b} {
     forget $b
 }
 
+# Join every pair of a removed node's neighbours by the product of their
+# admittances over the node's total (star-mesh transform)
+proc star_mesh {command neighbours sum} {
+    set names [dict keys $neighbours]
+    set count [llength $names]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $names $i]
+        set weight [dict get $neighbours $a]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set b [lindex $names $j]
+            $command $a $b [expr {$weight * [dict get $neighbours $b] / $sum}]
+        }
+    }
+}
+
 # Eliminate an internal node exactly, handing its capacitance to its
 # neighbours in proportion to their conductance, or to the strongest of them
 # where there are more than two, to avoid filling in couplings
@@ -376,14 +384,7 @@ proc eliminate {node} {
     set sum [conductance $node]
     set names [dict keys $neighbours]
     set count [llength $names]
-    for {set i 0} {$i < $count} {incr i} {
-        set a [lindex $names $i]
-        set ga [dict get $neighbours $a]
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set b [lindex $names $j]
-            connect $a $b [expr {$ga * [dict get $neighbours $b] / $sum}]
-        }
-    }
+    star_mesh connect $neighbours $sum
     foreach name $names {
         disconnect $node $name
     }
@@ -406,17 +407,8 @@ proc dissolve {node} {
     global coupled
     set neighbours $coupled($node)
     set sum [total $node]
-    set names [dict keys $neighbours]
-    set count [llength $names]
-    for {set i 0} {$i < $count} {incr i} {
-        set a [lindex $names $i]
-        set ca [dict get $neighbours $a]
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set b [lindex $names $j]
-            couple $a $b [expr {$ca * [dict get $neighbours $b] / $sum}]
-        }
-    }
-    foreach name $names {
+    star_mesh couple $neighbours $sum
+    foreach name [dict keys $neighbours] {
         dict unset coupled($name) $node
     }
     forget $node

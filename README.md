@@ -19,28 +19,28 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 
 ## Results
 
-Both capacitor banks are drawn and extracted, and every vernier row runs on the extracted banks, with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below come from the CI run of commit 59559d3 described under Run times (a clean clone with an empty HOME), whose figures were the same, to the digits given here, as those of the earlier run of commit d3ce694, which runs `signoff run` on signoff/vernier.toml (all four corners, 20 mismatch samples for the step row) and on signoff/bank_end.toml and signoff/bank_mid.toml. All three configurations ended SIGNOFF PASS. The datasheet gives every figure by corner.
+Both capacitor banks are drawn and extracted with their wiring resistance, and every vernier row runs on the extracted banks (reduced netlists held against Magic's own, see Reduced bank netlists), with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below come from `signoff run` on signoff/vernier.toml (all four corners, 20 mismatch samples for the step row), signoff/bank_end.toml and signoff/bank_mid.toml at commit 584f992, and all three configurations ended SIGNOFF PASS. The CI run under Run times repeated them. The datasheet gives every figure by corner.
 
 | Row | Limit | Typical | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| Phase range at 1.8 GHz | at least 45 deg | 54.5 deg | 50.0 deg (fast_cold) | extracted | sparams |
-| Largest step after the map, 2.1 GHz | at most 0.9 deg | 0.679 deg | 0.749 deg (slow_cold) | extracted | trim |
-| Same, every mismatch sample with its own table | at most 0.9 deg | 0.677 to 0.682 deg | 0.751 deg (slow_cold) | extracted | trim |
-| Worst insertion loss at 2.4 GHz | at most 4.5 dB | 2.16 dB | 3.56 dB (slow_hot) | extracted | sparams |
-| Least return loss, both ports, 1.8 to 2.4 GHz | at least 10 dB | 14.4 dB | 14.3 dB (slow_cold) | extracted | sparams |
-| IIP3, all-on (stretch 30 dBm) | at least 20 dBm | 55.9 dBm | 50.2 dBm (slow_hot) | extracted | iip3 |
-| IIP3, all-off (stretch 30 dBm) | at least 20 dBm | 40.3 dBm | 38.7 dBm (slow_hot) | extracted | iip3 |
-| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0006 % | 0.049 % (slow_cold) | extracted | settle |
-| Same, each bank alone, driven as by the shifters | at most 1 % | 0.0004 % | 0.033 % (slow_cold) | extracted | bank_settle |
+| Phase range at 1.8 GHz | at least 45 deg | 52.5 deg | 47.8 deg (fast_cold) | extracted | sparams |
+| Largest step after the map, 2.1 GHz | at most 0.9 deg | 0.653 deg | 0.712 deg (slow_cold) | extracted | trim |
+| Same, every mismatch sample with its own table | at most 0.9 deg | 0.645 to 0.656 deg | 0.718 deg (slow_cold) | extracted | trim |
+| Worst insertion loss at 2.4 GHz | at most 4.5 dB | 2.47 dB | 3.98 dB (slow_hot) | extracted | sparams |
+| Least return loss, both ports, 1.8 to 2.4 GHz | at least 10 dB | 14.9 dB | 14.7 dB (fast_cold) | extracted | sparams |
+| IIP3, all-on (stretch 30 dBm) | at least 20 dBm | 55.1 dBm | 49.5 dBm (slow_hot) | extracted | iip3 |
+| IIP3, all-off (stretch 30 dBm) | at least 20 dBm | 41.4 dBm | 39.8 dBm (slow_hot) | extracted | iip3 |
+| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0019 % | 0.099 % (slow_cold) | extracted | settle |
+| Same, each bank alone, driven as by the shifters | at most 1 % | 0.0013 % | 0.070 % (slow_cold) | extracted, Magic's netlist | bank_settle |
 | Quiescent current, both supplies, codes static | at most 5 uA | 4.13 uA | typ only | extracted banks, routed map | quiescent |
-| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 71.7 deg | 65.7 deg (fast_cold) | extracted | function |
-| Model against the transistors, RMS over the 128 words, 2.1 GHz | at most 0.3 deg | 0.0010 deg | 0.0017 deg (slow_hot) | model | model |
+| Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 68.9 deg | 62.9 deg (fast_cold) | extracted | function |
+| Model against the transistors, RMS over the 128 words, 2.1 GHz | at most 0.3 deg | 0.0042 deg | 0.0071 deg (slow_hot) | model | model |
 | Map bench: failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | no corner | RTL in Icarus | map_tb |
 | Map's worst slack after routing, slow and fast corners | at least 0 ns | | 0.375 and 0.126 ns (hold) | routed map | map_flow |
 | Map's routing and DRC violations | 0 | 0 | | routed map | map_flow |
-| Loss spread over all states (stretch) | at most 1.5 dB | 1.47 dB | 2.71 dB (slow_hot), missed | extracted | sparams |
+| Loss spread over all states (stretch) | at most 1.5 dB | 1.79 dB | 3.12 dB (slow_hot), missed | extracted | sparams |
 
-The IIP3 rows are specified on schematic transistors and are met on the extracted banks as well. The loss-spread stretch row is missed at slow_hot (2.71 dB) and slow_cold (1.53 dB), as the line budget expected. The quiescent figure is the transistors' part (0.00016 uA) and the map's, 4.13 uA, taken from the routed map with its clock tree and extracted wiring, most of it the three clock gates that take the free-running clock. The model is built from block runs of the same extracted banks, so its error is small; the rows of the project's own hold the whole circuit's bank words and middle words, the power-on state, and the model's largest step along the table (0.618 to 0.749 deg), which a sizing slip in a bank moves.
+The IIP3 rows are specified on schematic transistors and are met on the extracted banks as well. The loss-spread stretch row is missed at every corner but fast_cold (1.06 dB). The quiescent figure is the transistors' part (0.00016 uA) and the map's, 4.13 uA, taken from the routed map with its clock tree and extracted wiring, most of it the three clock gates that take the free-running clock. The model is built from block runs of the same extracted banks, so its error is small; the rows of the project's own hold the whole circuit's bank words and middle words, the power-on state, and the model's largest step along the table (0.585 to 0.712 deg), which a sizing slip in a bank moves.
 
 The map's DRC count leaves out the kit's global density rules, which hold for the whole chip with its fill and not for a block.
 
@@ -56,11 +56,12 @@ To run the tests and the whole sign-off, as CI does:
 
     bash .ci/run
 
-`make all` builds the netlists, the map for d_cosim, the state sweeps' initial guess (benches/word_guess.va, compiled by OpenVAF), both bank layouts and their extraction, and the map routed once through the stock flow into build/flow (`make map`), which the map_flow and quiescent benches read. The reduction tests alone run with `make test`. The design benches that are not rows, and the records too long for CI, are make targets that write to build/records/:
+`make all` builds the netlists, the map for d_cosim, the state sweeps' initial guess (benches/word_guess.va, compiled by OpenVAF), both bank layouts and their extraction with wiring resistance and its reduction, and the map routed once through the stock flow into build/flow (`make map`), which the map_flow and quiescent benches read. The reduction tests alone run with `make test`. The design benches that are not rows, and the records too long for CI, are make targets that write to build/records/:
 
 | Target | What it runs |
 |---|---|
-| `make bits` | bit cells of both banks at typ, slow_hot and fast_cold |
+| `make bits` | bit cells of both banks at typ, slow_hot and fast_cold, with each bit's Q and series resistance |
+| `make reduce_check` | the reduced bank netlists against Magic's full ones, at typ and slow_hot |
 | `make shifter` | shifter drive, crowbar current and latch margin at every corner |
 | `make powerseq` | supply sequencing at every corner |
 | `make quiescent` | quiescent current at every corner |
@@ -115,10 +116,10 @@ layout/banks.tcl draws both banks in Magic from the kit's device generators, wit
 - vss is a TopMetal2 plane over the grids and everything below them, slotted where it would otherwise run solid for 30 um (Slt.c). It carries a vss pin at each side of the bank and one under the MSB.
 - The bias resistors hang under their grids and end on the gate and channel lines at the bottom. The eight gate lines and the eight channel lines are grouped, with a vss track between the two groups, so that no channel line lies next to a gate line.
 
-| Bank | Area | Size | Extracted wiring |
+| Bank | Area | Size | Extracted wiring (pex) |
 |---|---|---|---|
-| bank_end | AREA_END | 245.0 x 147.5 um | WIRING_END |
-| bank_mid | AREA_MID | 297.6 x 163.6 um | WIRING_MID |
+| bank_end | 36,142 um2 | 245.0 x 147.5 um | 1518 fF and 3,618 resistors |
+| bank_mid | 48,521 um2 | 297.6 x 163.6 um | 2428 fF and 11,012 resistors |
 
 ![End bank](doc/plots/bank_end.png)
 
@@ -218,12 +219,14 @@ CI installs what it uses, runs `make all` (the netlists, the map for d_cosim, th
 |---|---|---|---|
 | gate_line_short | bank_end | the lower gate line of each row of units stops one unit short in layout/banks.tcl | lvs |
 | msb_gate_resistor | bank_end | the end bank's most significant gate resistors entered as 37 um instead of 3.7 um, which the schematic and the drawing both take | the settling row (bank_settle) |
-| mid_bit6_mim | vernier | the middle bank's bit 6 MIM entered as 26.01 um square instead of 21.06 um, which the drawing takes too | the model's largest step along the table, from its block runs (model_step) |
+| mid_bit6_mim | vernier | the middle bank's bit 6 MIM entered as 25.165 um square instead of 21.565 um, which the drawing takes too | the model's largest step along the table, from its block runs (model_step) |
 | map_write_reload | vernier | a write to the entry that the phase word selects never marks the output stale | the map bench (map_bench) |
 
 Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, the power-on state of the shifters, and the model's largest step.
 
-signoff/pending holds range_1g8 and il_2g4, which the current drawing's resistive rails miss (see Reduced bank netlists). Every row of the specification runs in CI, and the records too long for CI are built as `make model_records`. The model's records (datasheet, Model records; one run of the target at commit 55bdd2e) give a largest step at 2.1 GHz of 0.618 to 0.749 deg over the four corners with each corner's own table, at most 0.756 deg with the typical table held at every corner, and at most 0.753 deg over 200 mismatch parts at slow_cold, each with its own table. With the 2.1 GHz table the step at 2.4 GHz reaches 0.950 deg at slow_cold, where no row limits it.
+signoff/pending is empty: every row of the specification runs in CI on the banks' resistance extraction and is met. The records too long for CI are built as make targets. The model's records (datasheet, Model records; one run of `make model_records` at commit 55bdd2e) come from the drawing before the banks were redrawn, extracted with capacitance alone, and have not been run again on the present drawing: they gave a largest step at 2.1 GHz of 0.618 to 0.749 deg over the four corners with each corner's own table, at most 0.756 deg with the typical table held at every corner, and at most 0.753 deg over 200 mismatch parts at slow_cold, each with its own table. With the 2.1 GHz table the step at 2.4 GHz reached 0.950 deg at slow_cold, where no row limits it.
+
+The drawing misses the wiring resistance that it aimed at (Drawn banks), by a factor of up to 2.2 at the middle MSB, although every row is met with it. No row holds that figure, so it is recorded here and in the bit table and not in signoff/pending.
 
 ## Run times
 
