@@ -124,15 +124,23 @@ powerseq: build/xschem/shifter.spice
 		$(SIM) powerseq --corner $$corner > $(RECORDS)/powerseq_$$corner.txt || exit 1; cat $(RECORDS)/powerseq_$$corner.txt; \
 	done
 
-# Quiescent current at every corner, for the datasheet
+# Quiescent current at every corner, for the datasheet. The total is a row at
+# typ alone, where the map's power comes from the typical Liberty, so at the
+# other corners only its missing total may fail the run.
 quiescent: all
 	@mkdir -p $(RECORDS)
 	for corner in typ slow_hot slow_cold fast_cold; do \
-		$(SIM) quiescent --corner $$corner > $(RECORDS)/quiescent_$$corner.txt || exit 1; cat $(RECORDS)/quiescent_$$corner.txt; \
+		record=$(RECORDS)/quiescent_$$corner.txt; \
+		$(SIM) quiescent --corner $$corner > $$record; status=$$?; cat $$record; \
+		grep -q 'iq_transistor_ua=' $$record || exit 1; \
+		if [ $$status -ne 0 ]; then \
+			[ $$corner != typ ] || exit 1; \
+			! grep '^row ' $$record | grep -v '^row iq, not measured' | grep -q 'missed\|not measured' || exit 1; \
+		fi; \
 	done
 
 # Shortest benches at the crossings that the supply and temperature ranges
-# allow, one record a bench and crossing (run with make -j4 crossings)
+# allow, one record a bench and crossing (run with make -k -j4 crossings, because the quiescent total is a row at typ alone)
 CROSSINGS := slow_cold ff_bcs_hot_low ff_wcs_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := bit shifter_drive powerseq sparams settle quiescent
 CROSSING_RECORDS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=$(RECORDS)/crossings/%.$(corner).txt))

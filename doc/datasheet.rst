@@ -405,9 +405,9 @@ The same package changes the line's match as well as its span, because the
 vss lead is in series with every shunt arm. The sparams_package bench runs
 the 256-state S-parameter sweep with the package above, the ports and the bank
 word referenced to the board, and the vss lead's inductance as its parameter
-``lgnd`` (0.5 nH by default, 0.05 ohm in series). Extracted banks
-(capacitance-only extraction, see F-34 in doc/failures.rst), ``make package``
-on commit 926b05c:
+``lgnd`` (0.5 nH by default, 0.05 ohm in series). Extracted banks with
+wiring resistance, ``make package`` run once from a tree whose circuits and
+netlists are those of commit 584f992:
 
 .. list-table::
    :header-rows: 1
@@ -418,39 +418,39 @@ on commit 926b05c:
      - slow_cold
      - fast_cold
    * - Phase range at 1.8 GHz (deg)
-     - 58.4
-     - 62.4
-     - 63.1
-     - 53.7
+     - 56.0
+     - 60.1
+     - 60.9
+     - 51.2
    * - Worst insertion loss at 2.4 GHz (dB)
-     - 2.22
-     - 3.52
-     - 2.09
-     - 1.53
+     - 2.47
+     - 3.87
+     - 2.38
+     - 1.71
    * - Least return loss, both ports, 1.8 to 2.4 GHz (dB)
-     - 11.4
-     - 11.9
-     - 11.2
-     - 11.3
+     - 11.8
+     - 12.2
+     - 11.6
+     - 11.5
    * - Loss spread over all states (dB)
-     - 1.58
-     - 2.69
-     - 1.58
-     - 0.98
+     - 1.81
+     - 2.99
+     - 1.84
+     - 1.17
    * - Largest vss inductance that meets the return loss and range rows (nH)
-     - 2.13
+     - 3.63
      - above 6
-     - 1.53
-     - 1.68
+     - 2.34
+     - 2.17
 
 The return loss falls by about 3 dB against an ideal ground, while the range
 only grows with the lead's inductance, so the return loss sets the largest
 inductance at every corner. The sweep steps the lead by 0.25 nH up to 2 nH and
 more coarsely above, and the largest inductance is interpolated linearly
 between the two swept points around the 10 dB crossing. At slow_hot the
-return loss is still 10.06 dB at 6 nH, the largest point swept. You must keep
-the vss lead below 1.5 nH, counting the bond wires and the package together.
-Two bond wires in parallel (0.5 nH) meet this with a margin of three.
+return loss is still 10.32 dB at 6 nH, the largest point swept. You must keep
+the vss lead below 2.1 nH, counting the bond wires and the package together.
+Two bond wires in parallel (0.5 nH) meet this with a margin of four.
 
 Supplies and power-up
 ---------------------
@@ -530,7 +530,8 @@ flow/map_power.tcl, `signoff run` of commit 584f992):
      - 4.13 uA
 
 The transistor part at every corner (quiescent bench, extracted banks, run
-once with `make quiescent` beside the CI run of commit 6c8a1de):
+once with `make quiescent` from a tree whose circuits and netlists are those
+of commit 584f992, and the crossing from `make crossings`):
 
 .. list-table::
    :header-rows: 1
@@ -546,7 +547,7 @@ once with `make quiescent` beside the CI run of commit 6c8a1de):
      - 0.017
      - 0.000001
      - 0.00036
-     - 0.243
+     - 0.24
 
 Word 0 draws the most, because with every bit off the channel lines hold all
 the banks' channel junctions reverse biased at vdd.
@@ -558,7 +559,7 @@ An off stack holds the RF swing of its node across two devices, with its
 channel nodes reverse biased by vdd. As the drive rises, the lowest channel
 node of the port-end bank falls until its junction to the substrate conducts.
 Two tones at 6 and 8 dBm per tone, extracted banks (`make onset`, run once
-beside the CI run of commit 6c8a1de, whose circuit is the same):
+from a tree whose circuits and netlists are those of commit 584f992):
 
 .. list-table::
    :header-rows: 1
@@ -569,30 +570,30 @@ beside the CI run of commit 6c8a1de, whose circuit is the same):
      - slow_cold
      - fast_cold
    * - Off stack, lowest channel node at 6 dBm per tone
-     - 0.154 V
-     - 0.050 V
-     - 0.040 V
-     - 0.265 V
+     - 0.215 V
+     - 0.107 V
+     - 0.098 V
+     - 0.325 V
    * - Same, at 8 dBm per tone
-     - -0.111 V
-     - -0.209 V
-     - -0.224 V
-     - -0.003 V
-   * - Drive at which it first falls below ground
-     - 7.2 dBm
-     - 6.4 dBm
-     - 6.3 dBm
-     - 8.0 dBm
+     - -0.036 V
+     - -0.140 V
+     - -0.153 V
+     - 0.071 V
+   * - Drive at which it first falls below ground (interpolated)
+     - 7.7 dBm
+     - 6.9 dBm
+     - 6.8 dBm
+     - above 8 dBm
    * - Drive at which it is forward biased by 0.3 V
      - above 8 dBm
      - above 8 dBm
      - above 8 dBm
      - above 8 dBm
    * - On stack, lowest channel node at 8 dBm per tone
-     - -0.118 V
-     - -0.185 V
-     - -0.114 V
-     - -0.079 V
+     - -0.126 V
+     - -0.194 V
+     - -0.122 V
+     - -0.087 V
 
 Keep the drive below 6 dBm per tone to hold every junction reverse biased at
 every corner.

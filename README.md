@@ -44,6 +44,8 @@ The IIP3 rows are specified on schematic transistors and are met on the extracte
 
 The map's DRC count leaves out the kit's global density rules, which hold for the whole chip with its fill and not for a block.
 
+In the function bench's package (0.5 nH and 0.05 ohm on vss, `make package`, datasheet, S-parameters in the package) the least return loss is 11.5 to 12.2 dB over the four corners and the range at 1.8 GHz 51.2 to 60.9 deg. The largest vss inductance that keeps the return loss at 10 dB and the range at 45 deg is 2.17 nH, set by fast_cold, so the vss lead, bond wires and package together must stay below it.
+
 ## Running it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, Magic, ngspice with its d_cosim and Icarus code models, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout, Tcl, Python 3 with venv and the `signoff` command. `signoff` is the sign-off tool that this project needs: it judges the benches against the specification table, and only a last line that reads SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN, and every open item is listed in signoff/pending with its reason.
@@ -197,19 +199,19 @@ rtl/vernier_map.sv holds the 128-entry trim table and the registered bank word. 
 
 ## Crossings
 
-The shortest bench of each block was run once at the crossings that the specification's ranges allow, on the extracted banks (`make crossings`, crossings/crossings.toml, run once beside the CI run). The slow and cold crossing is the slow_cold corner, whose sweep figures are the CI run's.
+The shortest bench of each block was run once at the crossings that the specification's ranges allow, on the banks' reduced resistance netlists (`make -k -j2 crossings`, crossings/crossings.toml, run once from a tree whose circuits, benches and netlists are those of commit 584f992). The slow and cold crossing is the slow_cold corner, whose sweep figures are the sign-off run's. The quiescent bench prints the map's share at the typical corner alone, so its record at each crossing holds the transistors' part and is marked incomplete for the total, which is a row at typ only.
 
 | Crossing | Process, passives | Temperature, vdd, vddh | Range at 1.8 GHz | Worst loss at 2.4 GHz | Least return loss | Settling error at 500 ns | Slowest node to 1 % | Iq, transistor part | Q all on, end bank | Latch at half pull-down | Gate line with vdd absent |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | ss, wcs | -40 C, 1.08 V, 3.0 V | 59.2 deg | 2.08 dB | 14.3 dB | 0.049 % | 315 ns | 0.000001 uA | 18.5 | flips | 100 % |
-| ff_bcs_hot_low | ff, bcs | 125 C, 1.08 V, 3.0 V | 49.3 deg | 2.50 dB | 14.8 dB | 0.00000006 % | 127 ns | 0.24 uA | 14.7 | flips | 100 % |
-| ff_wcs_hot_low | ff, wcs | 125 C, 1.08 V, 3.0 V | 59.5 deg | 3.33 dB | 14.7 dB | 0.0013 % | 222 ns | 0.24 uA | 12.1 | flips | 100 % |
-| ss_bcs_cold | ss, bcs | -40 C, 1.08 V, 3.0 V | 48.8 deg | 1.54 dB | 14.4 dB | 0.00006 % | 180 ns | 0.000001 uA | 22.7 | flips | 100 % |
-| ss_bcs_hot | ss, bcs | 125 C, 1.08 V, 3.0 V | 48.3 deg | 2.66 dB | 14.9 dB | 0.0000001 % | 133 ns | 0.017 uA | 12.9 | flips | 100 % |
-| ff_wcs_cold | ff, wcs | -40 C, 1.32 V, 3.6 V | 60.4 deg | 1.88 dB | 14.3 dB | 0.039 % | 307 ns | 0.00036 uA | 22.4 | flips | 100 % |
-| ff_wcs_hot | ff, wcs | 125 C, 1.32 V, 3.6 V | 60.0 deg | 3.16 dB | 14.7 dB | 0.0011 % | 219 ns | 0.27 uA | 13.4 | flips | 100 % |
+| slow_cold | ss, wcs | -40 C, 1.08 V, 3.0 V | 57.3 deg | 2.43 dB | 14.8 dB | 0.099 % | 343 ns | 0.000001 uA | 15.3 | flips | 100 % |
+| ff_bcs_hot_low | ff, bcs | 125 C, 1.08 V, 3.0 V | 47.1 deg | 2.78 dB | 15.1 dB | 0.0000005 % | 138 ns | 0.24 uA | 12.8 | flips | 100 % |
+| ff_wcs_hot_low | ff, wcs | 125 C, 1.08 V, 3.0 V | 57.4 deg | 3.74 dB | 15.1 dB | 0.0037 % | 242 ns | 0.24 uA | 10.4 | flips | 100 % |
+| ss_bcs_cold | ss, bcs | -40 C, 1.08 V, 3.0 V | 46.8 deg | 1.77 dB | 14.7 dB | 0.0002 % | 193 ns | 0.000001 uA | 18.8 | flips | 100 % |
+| ss_bcs_hot | ss, bcs | 125 C, 1.08 V, 3.0 V | 46.1 deg | 2.95 dB | 15.1 dB | 0.000001 % | 143 ns | 0.017 uA | 11.3 | flips | 100 % |
+| ff_wcs_cold | ff, wcs | -40 C, 1.32 V, 3.6 V | 58.5 deg | 2.21 dB | 14.7 dB | 0.082 % | 335 ns | 0.00036 uA | 18.1 | flips | 100 % |
+| ff_wcs_hot | ff, wcs | 125 C, 1.32 V, 3.6 V | 57.9 deg | 3.55 dB | 15.0 dB | 0.0032 % | 239 ns | 0.27 uA | 11.5 | flips | 100 % |
 
-Every row holds at every crossing. The least range is 48.3 deg, at ss with bcs passives and 125 C, so the crossings of slow switches with low MIM are now the least, ahead of the ff, bcs, 125 C, vdd 1.08 V crossing (49.3 deg) that bounded the schematic. The loss-spread stretch row is missed at every hot crossing, as at slow_hot.
+Every row holds at every crossing. The least range is 46.1 deg, at ss with bcs passives and 125 C, 1.1 deg of margin over the 45 deg limit, against 47.8 deg at fast_cold, the least of the four corners. The crossings of slow switches with low MIM bound the range, as they did before the banks were redrawn (48.3 deg there then, on the capacitance-only extraction). The loss-spread stretch row is missed at every crossing but ss_bcs_cold.
 
 ## Sign-off and open items
 
