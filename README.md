@@ -144,7 +144,7 @@ The wiring misses that aim by a factor of up to 2.2, at the middle MSB. A DC sol
 
 ### Reduced bank netlists
 
-Magic's resistance netlists (5,021 elements for bank_end and 12,742 for bank_mid) simulate about six times slower than the capacitance-only ones, so every vernier row runs on netlists reduced by layout/reduce.tcl. `make extracted` writes build/extracted/bank_end.reduced.spice and bank_mid.reduced.spice, and signoff/vernier.toml gives them to every vernier bench through the cells' `extracted` keys. You can run the reduction by hand:
+Magic's resistance netlists have 5,021 elements (bank_end) and 12,742 (bank_mid), and on them the 256-state sparams sweep took 20 minutes at typ, more than CI's time allows across every bench and corner, so every vernier row runs on netlists reduced by layout/reduce.tcl. `make extracted` writes build/extracted/bank_end.reduced.spice and bank_mid.reduced.spice, and signoff/vernier.toml gives them to every vernier bench through the cells' `extracted` keys. You can run the reduction by hand:
 
     tclsh layout/reduce.tcl -spread 0.2 -control 3 build/extracted/bank_mid.spice build/extracted/bank_mid.reduced.spice
 
@@ -234,26 +234,29 @@ The drawing misses the wiring resistance that it aimed at (Drawn banks), by a fa
 
 Every bank state's operating point now converges directly. ngspice restarts each operating point from its junction guess, from which the shifter latches sent every state into gmin stepping (doc/failures.rst, F-20), and it reads node sets only when it parses. The state sweeps therefore place a small Verilog-A element (benches/word_guess.va, compiled by OpenVAF) on each shifter node and line, which pulls the node to the level that the bit's source gives on the first Newton iteration alone and carries no current afterwards, so the guess follows the word without a new parse and the converged point is the circuit's own (F-32). The trim sweep also keeps glibc from handing large blocks back to the kernel around each analysis, which had cost a third of its time in page faults (F-33). The state files compared with earlier runs were the same to the printed digit.
 
-From the CI run of commit 59559d3 (a clean clone with an empty HOME, eight cores), one run of each bench took this wall time, with eight runs sharing the eight cores:
+The banks' reduced resistance netlists have about five times the nodes of the capacitance-only netlists that the benches ran on before, so the sweeps, the settling decks and the IIP3 deck now factor the matrix with KLU. On a reduced netlist a trim run took 27.6 s with KLU against 60.5 s without and the settle bench 20 s against 59 s, and every state file and figure compared was the same to the printed digit. The function deck already used KLU.
+
+From the CI run of commit 343d6a0 (a clean clone with an empty HOME, held to six cores with `taskset -c 2-7`, beside the two-core run below), one run of each bench took this wall time, with six runs sharing the six cores:
 
 | Bench | typ | fast_cold |
 |---|---|---|
 | Newton iterations of one operating point of the sweep | 8.0 (2,054 over 257) | 8.0 (2,056 over 257) |
-| sparams (256 states, 13 frequencies) | 41 s | 35 s |
-| trim (256 states at 2.1 GHz, one part) | 25 s | 25 s |
-| iip3 (two states, 120 ns each at a fixed 10 ps step) | 370 s | 416 s |
-| settle | 34 s | |
-| function (720 ns at a 10 ps step, with the map in d_cosim) | 1,030 s | 997 s |
-| model (block runs, 256-state reference, model in Icarus) | 35 s | 32 s |
-| map_flow (timing at two corners and DRC on the routed map) | 92 s | |
-| quiescent with the map's routed power | 23 s | |
-| the map through the stock flow, once in `make all` | 1,000 s (1,789 CPU s) | |
+| sparams (256 states, 13 frequencies) | 50 s | 49 s |
+| trim (256 states at 2.1 GHz, one part) | 27 s | 26 s |
+| iip3 (two states, 120 ns each at a fixed 10 ps step) | 237 s | 233 s |
+| settle | 22 s | 23 s |
+| function (720 ns at a 10 ps step, with the map in d_cosim) | 704 s | 694 s |
+| model (block runs, 256-state reference, model in Icarus) | 31 s | 31 s |
+| bank_settle, each bank's own row on Magic's netlist | 16 s | 16 s |
+| map_flow (timing at two corners and DRC on the routed map) | 32 s | |
+| quiescent with the map's routed power | 31 s | |
+| the map through the stock flow, once in `make all` | 673 CPU s | |
 
-Before these changes a state took 150 iterations at typ and 109 at fast_cold, and a trim run 204 s and 157 s. All 84 trim runs (four corners, each nominal and with 20 mismatch samples) took 166,539 iterations, not one operating point needed gmin or source stepping, and together they took 354 s of the run's wall time instead of 31 minutes. The map is now routed once by `make map`, where its flow bench and the quiescent bench each ran the flow before.
+All 84 trim runs (four corners, each nominal and with 20 mismatch samples) took 166,523 Newton iterations, and not one operating point needed gmin or source stepping.
 
-The whole CI run took 2,753 s (46 min) of wall time on 8 cores and 11,290 s of CPU time (11,081 s user and 209 s system, the shell and every child, from `times` and GNU time), and every configuration ended SIGNOFF PASS. By CPU time it needs at least 5,645 s (94 minutes) on 2 cores. On 8 cores it misses the 30 minutes aimed at: the map's flow (17 minutes on its two threads, before the sign-off starts) and the four function runs (17 minutes each) set the wall time. The CI run before these changes, of commit d3ce694, took 4,339 s of wall time and 27,140 s of CPU time.
+That run took 2,032 s (34 min) of wall time and 7,891 s of CPU time (7,735 s user and 155 s system, the shell and every child, from `times` and GNU time), and every configuration ended SIGNOFF PASS with the figures of the Results table. By CPU time it needs at least 3,945 s (66 minutes) on 2 cores. CI was also run on a clean clone of commit 1becbf1, whose circuits, benches and netlists are those of commit 343d6a0, held to two cores (`CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`; CI starts one sign-off job for each core that `nproc` reports, here 2), at the same time as the six-core run on the other cores. It took 4,150 s (1 h 09 min) of wall time and 7,859 s of CPU time (7,700 s user and 159 s system), inside CI's 120 minutes, and every configuration ended SIGNOFF PASS: the vernier's spec took 3,271 s and the map's flow in `make all` 689 CPU s. The three runs gave every row's worst, least and greatest figure the same to the digits printed in the Results table, and differed at most in the fifth significant digit (the settling error at slow_cold, 0.098664 % against 0.098665 %). On 8 cores CI misses the 30 minutes aimed at, because the four function runs take about 12 minutes each and the map's flow runs before the sign-off starts. CI was not measured on eight cores alone in this round.
 
-CI was then run on a clean clone of commit 23f0175 held to two cores (`CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`; CI starts one sign-off job for each core that `nproc` reports, here 2). It took 5,756 s (1 h 36 min) of wall time and 10,837 s of CPU time (10,642 s user and 196 s system), inside CI's 120 minutes. Every configuration ended SIGNOFF PASS with the same figures as the eight-core run: the vernier's spec took 4,157 s, its faults 153 s, the map's flow 970 s and the tests 74 s. A last eight-core run on a clean clone of commit 3fdb806, which changed only this file and a comment, took 2,602 s of wall time and 10,647 s of CPU time (10,449 s user and 199 s system) and ended SIGNOFF PASS on every configuration with the same figures.
+Before the banks were redrawn, the CI run of commit fd6ed23 took 3,132 s of wall time and 12,125 s of CPU time on eight cores, and a run of commit 23f0175 held to two cores 5,756 s (1 h 36 min).
 
 ## References
 
