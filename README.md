@@ -85,7 +85,7 @@ To run the tests and the whole sign-off, as CI does:
 | coil | spice/coil.spice | a, b, vss |
 | vernier_map | rtl/vernier_map.sv | clk, rst_n, phase[6:0], trim_we, trim_addr[6:0], trim_data[7:0], bank[7:0] |
 
-There is one ground, vss, which is both RF ground and substrate. The coils are lumped models (3.0 nH with a Q of 15 at 2.1 GHz and 25 C, 20 fF to substrate at each end) and sit outside the drawn core. Their series resistance rises 3.5e-3 per K, a coefficient for aluminium taken because the kit's documents on this machine give none that could be read. The top netlist carries 120 fF of estimated routing on each gate and channel line between the shifters and the banks. The banks' own wiring comes from their extraction.
+There is one ground, vss, which is both RF ground and substrate. The coils are lumped models (3.0 nH with a Q of 15 at 2.1 GHz and 25 C, 20 fF to substrate at each end) and sit outside the drawn core. Their series resistance rises 3.5e-3 per K, a coefficient for aluminium taken because the kit's documents on this machine give none that could be read. The top netlist carries 120 fF of estimated routing on each gate and channel line between the shifters and the banks. The banks' own wiring comes from their extraction with resistance.
 
 ### Bank cells
 
@@ -140,7 +140,7 @@ Both banks are signed off on Magic's extraction with wiring resistance (`parasit
 | 6 | 13.7 | 15.4 ohm | 1.49 ohm | 13.7 | 7.84 ohm | 0.88 ohm | 0.5 ohm |
 | 7 | 13.8 | 7.83 ohm | 0.87 ohm | 13.8 | 4.05 ohm | 0.56 ohm | 0.25 ohm |
 
-The wiring misses that aim by a factor of up to 2.2, at the middle MSB. A DC solve of Magic's resistor network for that bit (a one-off numpy script over the extraction's node list, not kept in the project) puts 0.09 ohm on the rf side, 0.07 ohm of it in the Metal5 plate around the single point at which the extraction attaches the MIM, 0.16 ohm on the top side and 0.13 ohm on the vss side, most of both in the 0.2 um Metal2 straps and the device cell's own source and drain metal inside the units, and 0.04 ohm between the two devices. The via arrays and the thick metals take little, and bands 4 um tall instead of 3 um took only 0.04 ohm off the path. Splitting the large MIMs and doubling the straps inside each unit are the next steps. The rows do not need the aim: the all-on Q is 15.0 against 17.1 with capacitance alone, and the worst loss at 2.4 GHz is met with 0.5 dB to spare at slow_hot. The earlier drawing's wiring had taken the middle MSB's Q to 1.05 (F-34).
+The wiring misses that aim by a factor of up to 2.2, at the middle MSB. A DC solve of Magic's resistor network for that bit (a one-off numpy script over the extraction's node list, not kept in the project) puts 0.09 ohm on the rf side, 0.07 ohm of it in the Metal5 plate around the single point at which the extraction attaches the MIM, 0.16 ohm on the top side and 0.13 ohm on the vss side, most of both in the 0.2 um Metal2 straps and the device cell's own source and drain metal inside the units, and 0.04 ohm between the two devices. The via arrays and the thick metals take little. In trials that were not adopted, bands 4 um tall instead of 3 um took 0.04 ohm off the path at DC, and the outer straps doubled on Metal3 took 0.07 ohm off the MSB at 2.1 GHz while adding 12 fF to the middle bank's all-off capacitance. The rows do not need the aim: the all-on Q is 15.0 against 17.1 with capacitance alone, and the worst loss at 2.4 GHz is met with 0.5 dB to spare at slow_hot. The earlier drawing's wiring had taken the middle MSB's Q to 1.05 (F-34).
 
 ### Reduced bank netlists
 
