@@ -254,7 +254,7 @@ From the CI run of commit 343d6a0 (a clean clone with an empty HOME, held to six
 
 All 84 trim runs (four corners, each nominal and with 20 mismatch samples) took 166,523 Newton iterations, and not one operating point needed gmin or source stepping.
 
-That run took 2,032 s (34 min) of wall time and 7,891 s of CPU time (7,735 s user and 155 s system, the shell and every child, from `times` and GNU time), and every configuration ended SIGNOFF PASS with the figures of the Results table. By CPU time it needs at least 3,945 s (66 minutes) on 2 cores. CI was also run on a clean clone of commit 1becbf1, whose circuits, benches and netlists are those of commit 343d6a0, held to two cores (`CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`; CI starts one sign-off job for each core that `nproc` reports, here 2), at the same time as the six-core run on the other cores. It took 4,150 s (1 h 09 min) of wall time and 7,859 s of CPU time (7,700 s user and 159 s system), inside CI's 120 minutes, and every configuration ended SIGNOFF PASS: the vernier's spec took 3,271 s and the map's flow in `make all` 689 CPU s. The three runs gave every row's worst, least and greatest figure the same to the digits printed in the Results table, and differed at most in the fifth significant digit (the settling error at slow_cold, 0.098664 % against 0.098665 %). Held to six cores CI took 34 minutes, over the 30 minutes aimed at on eight, because the four function runs take about 12 minutes each and the map's flow runs before the sign-off starts.
+That run took 2,032 s (34 min) of wall time and 7,891 s of CPU time (7,735 s user and 155 s system, the shell and every child, from `times` and GNU time), and every configuration ended SIGNOFF PASS with the figures of the Results table. By CPU time it needs at least 3,945 s (66 minutes) on 2 cores. CI was also run on a clean clone of commit 1becbf1, whose circuits, benches and netlists are those of commit 343d6a0, held to two cores (`CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`; CI starts one sign-off job for each core that `nproc` reports, here 2), at the same time as the six-core run on the other cores. It took 4,150 s (1 h 09 min) of wall time and 7,859 s of CPU time (7,700 s user and 159 s system), inside CI's 120 minutes, and every configuration ended SIGNOFF PASS: the vernier's spec took 3,271 s and the map's flow in `make all` 689 CPU s. A last run on a clean clone of commit e30b64d, which changed only this file after commit 343d6a0, on all eight cores alone (`CI=true HOME= /usr/bin/time -v bash .ci/run`), took 1,791 s (29 min 51 s) of wall time and 8,280 s of CPU time (8,121 s user and 159 s system), inside the 30 minutes aimed at, and every configuration ended SIGNOFF PASS: the vernier's spec took 1,143 s, its faults 81 s and the map's flow 652 CPU s. The four runs gave every row's worst, least and greatest figure the same to the digits printed in the Results table, and differed at most in the fifth significant digit (the settling error at slow_cold, 0.098664 % against 0.098665 %). The four function runs, about 12 minutes each, and the map's flow, which runs before the sign-off starts, set the wall time.
 
 Before the banks were redrawn, the CI run of commit fd6ed23 took 3,132 s of wall time and 12,125 s of CPU time on eight cores, and a run of commit 23f0175 held to two cores 5,756 s (1 h 36 min).
 
