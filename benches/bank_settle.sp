@@ -69,7 +69,8 @@ cwire_c6 c6 0 120f
 cwire_g7 g7 0 120f
 cwire_c7 c7 0 120f
 
-* KLU factors the bank's resistor mesh several times faster
+* KLU factors the bank's resistor mesh, as in the vernier's settle deck,
+* where it cut the run from 59 to 20 s
 .options klu
 
 .control

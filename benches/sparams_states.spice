@@ -51,8 +51,8 @@ xguess7 n7 0 xdut.xshift7.db xdut.xshift7.cb xdut.xshift7.x xdut.xshift7.xb xdut
 
 * Should a guess fail, ngspice still falls back to gmin stepping; a gmin
 * factor of 300 starts it at 3.3e-5 S, where its first step converges (F-29).
-* KLU factors the banks' resistor meshes in less than half the time, with
-* every state file the same.
+* KLU factors the banks' resistor meshes in less than half the time, and
+* the trim state files compared against a run without it were the same.
 .options gminfactor=300 klu
 
 .control
