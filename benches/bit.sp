@@ -124,6 +124,20 @@ foreach k 0 1 2 3 4 5 6 7
       set plot_lsb = $curplot
     end
     let weight = step/{$plot_lsb}.lsb_{$bank}
+
+    * Carry overlap: the bits below and one LSB, less this bit
+    set plot_bit = $curplot
+    setplot const
+    let step = {$plot_bit}.step
+    if $k = 0
+      let unit_{$bank} = step
+      let below_{$bank} = 0
+    end
+    if $k gt 4
+      let overlap_{$bank}_{$k} = (below_{$bank} + unit_{$bank} - step)/unit_{$bank}
+    end
+    let below_{$bank} = below_{$bank} + step
+    setplot $plot_bit
     echo "{$bank}_b{$k}_step_ff = $&step"
     echo "{$bank}_b{$k}_con_ff = $&con"
     echo "{$bank}_b{$k}_coff_ff = $&coff"
@@ -185,5 +199,19 @@ foreach bank end mid
     echo "{$bank}_b{$k}_tau_channel_ns = $&tc"
   end
 end
+
+* Carry overlaps of the line, in the three banks' bit-0 steps together
+setplot const
+let carry_min = 1e9
+foreach k 5 6 7
+  let end_overlap = overlap_end_{$k}
+  let mid_overlap = overlap_mid_{$k}
+  let line = (2*end_overlap*unit_end + mid_overlap*unit_mid)/(2*unit_end + unit_mid)
+  echo "end_b{$k}_overlap_lsb = $&end_overlap"
+  echo "mid_b{$k}_overlap_lsb = $&mid_overlap"
+  echo "line_b{$k}_overlap_lsb = $&line"
+  let carry_min = (carry_min + line - abs(carry_min - line))/2
+end
+echo "carry_overlap_lsb = $&carry_min"
 .endc
 .end

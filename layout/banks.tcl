@@ -4,8 +4,9 @@
 # monotonic bits and units that are alike within a bit. Every unit is the
 # same generated pair of devices in the same orientation with the same
 # straps, so a switch scales by whole units, and each bit's MIM is one
-# square plate whose side comes from the schematic. Both end banks are one
-# cell, so they match each other.
+# square plate whose side comes from the schematic, or two alike side by
+# side (plates=2) where one would pass the generator's 30 um side. Both end
+# banks are one cell, so they match each other.
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $output
@@ -101,6 +102,10 @@ set pitch_finger 0.83
 set gap_unit 0.6
 set band 3.0
 
+# Space between the plates of a two-plate MIM, wide enough for the
+# TopMetal1 spacing between the caps' own top contacts
+set gap_plate 2.0
+
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
@@ -126,7 +131,7 @@ proc grid_shape {units} {
 
 # Plan a bit: its width, grid and column
 proc plan_bit {bit} {
-    global gap_unit band
+    global gap_unit band gap_plate
     set width [expr {[micron [dict get $bit switch_w]] / [dict get $bit fingers]}]
     set fingers [dict get $bit fingers]
     lassign [unit_shape $width $fingers] row ring half_width
@@ -134,10 +139,12 @@ proc plan_bit {bit} {
     set grid_width [expr {$columns * (2 * $half_width + $gap_unit) - $gap_unit}]
     set grid_height [expr {$rows * (2 * $ring + $band) + $band}]
     set plate [expr {[micron [dict get $bit cap_w]] + 1.2}]
-    set width_column [expr {max($grid_width + 14.5, $plate + 2.0)}]
+    set plates [expr {[dict exists $bit plates] ? [dict get $bit plates] : 1}]
+    set span [expr {$plates * $plate + ($plates - 1) * $gap_plate}]
+    set width_column [expr {max($grid_width + 14.5, $span + 2.0)}]
     return [dict create width $width fingers $fingers row $row ring $ring \
         half_width $half_width rows $rows columns $columns grid_width $grid_width \
-        grid_height $grid_height plate $plate column $width_column]
+        grid_height $grid_height plate $plate plates $plates column $width_column]
 }
 
 # Draw one unit with its straps, centred at x, y; side -1 mirrors it
@@ -452,7 +459,7 @@ proc draw_cap {name side x_centre y_rf height_rf} {
 
 # Draw a bank from its schematic
 proc draw_bank {cell_name schematic} {
-    global output generated band keep_outs slots
+    global output generated band keep_outs slots gap_plate
 
     set keep_outs {}
     set slots {}
@@ -486,18 +493,20 @@ proc draw_bank {cell_name schematic} {
     set x_end [expr {$x_fixed + ($fixed_w + 1.2) / 2.0 + 4.0}]
     set x_lines_end [expr {$x_fixed - ($fixed_w + 1.2) / 2.0 - 1.0}]
 
-    # Control lines: the channel lines, one vss shield, the gate lines
+    # Control lines: c0 to c7, then g0 to g7, with a vss shield between
+    # every two. A g line swings 3.6 V, so two g lines side by side kick
+    # the one that stays on above vddh when both neighbours rise.
     set y_lines 3.0
     set line_pitch 1.0
-    set tracks 17
+    set tracks 31
     set height_rf 10.0
     set y_rf [snap [expr {$y_lines + $tracks * $line_pitch + 1.5 + $tallest}]]
     proc track {line} {
-        return [expr {$line < 8 ? $line + 9 : $line - 8}]
+        return [expr {$line < 8 ? 2 * $line + 16 : 2 * ($line - 8)}]
     }
     for {set t 0} {$t < $tracks} {incr t} {
         set y_line [expr {$y_lines + $t * $line_pitch}]
-        set x_line_end [expr {$t == 8 ? $x_lines_end + 4.0 : $x_lines_end}]
+        set x_line_end [expr {$t % 2 ? $x_lines_end + 4.0 : $x_lines_end}]
         rect metal3 0 [expr {$y_line - 0.2}] $x_line_end [expr {$y_line + 0.2}]
     }
 
@@ -512,7 +521,12 @@ proc draw_bank {cell_name schematic} {
         set plan [dict get $plans $k]
         set x [dict get $plan x_left]
         set x_centre [expr {$x + [dict get $plan column] / 2.0}]
-        set y_cap [draw_cap "xbit${k}_ct" [micron [dict get $bit cap_w]] $x_centre $y_rf $height_rf]
+        set plates [dict get $plan plates]
+        set plate_pitch [expr {[dict get $plan plate] + $gap_plate}]
+        for {set p 0} {$p < $plates} {incr p} {
+            set x_plate [expr {$x_centre + ($p - ($plates - 1) / 2.0) * $plate_pitch}]
+            set y_cap [draw_cap "xbit${k}_ct[expr {$p ? $p : {}}]" [micron [dict get $bit cap_w]] $x_plate $y_rf $height_rf]
+        }
         set y_grid [expr {$y_rf - 2.0 - [dict get $plan plate] - 3.0 - [dict get $plan grid_height]}]
         lassign [draw_bit $k $bit $plan $x $y_grid $y_cap] taps plane_top
         lappend plane [expr {$x - 0.75}] [expr {$x + [dict get $plan column] + 0.75}] $plane_top
@@ -542,42 +556,50 @@ proc draw_bank {cell_name schematic} {
     vias via6 [expr {$x_fixed - $half_fixed}] [expr {$y_fixed_plate - 4.0}] [expr {$x_fixed + $half_fixed}] [expr {$y_fixed_plate - 0.3}]
     keep_out [expr {$x_fixed - $half_fixed}] [expr {$y_fixed_plate - 4.0}] [expr {$x_fixed + $half_fixed}] [expr {$y_fixed_plate - 0.3}]
 
-    # Shield stack up to the plane at the right end of the lines
-    set y_shield [expr {$y_lines + 8 * $line_pitch}]
+    # Shield bar up to the plane at the right end of the lines, where only
+    # the shields reach; vias alternate sides so that no three stack
+    set y_shield [expr {$y_lines + 16 * $line_pitch}]
+    set y_bar_low [expr {$y_lines + $line_pitch - 1.2}]
+    set y_bar_high [expr {$y_lines + ($tracks - 2) * $line_pitch + 1.2}]
     set x_stack [expr {$x_lines_end + 2.8}]
     foreach layer {metal3 metal4 metal5} {
-        rect $layer [expr {$x_stack - 1.2}] [expr {$y_shield - 1.2}] [expr {$x_stack + 1.2}] [expr {$y_shield + 1.2}]
+        rect $layer [expr {$x_stack - 1.2}] $y_bar_low [expr {$x_stack + 1.2}] $y_bar_high
     }
-    rect metal6 [expr {$x_stack - 1.3}] [expr {$y_shield - 1.3}] [expr {$x_stack + 1.3}] [expr {$y_shield + 1.3}]
-    vias via3 [expr {$x_stack - 1.0}] [expr {$y_shield - 1.0}] [expr {$x_stack + 1.0}] [expr {$y_shield - 0.1}]
-    vias via4 [expr {$x_stack - 1.0}] [expr {$y_shield + 0.1}] [expr {$x_stack + 1.0}] [expr {$y_shield + 1.0}]
-    vias via5 [expr {$x_stack - 0.6}] [expr {$y_shield - 0.9}] [expr {$x_stack + 0.6}] [expr {$y_shield - 0.2}]
-    vias via6 [expr {$x_stack - 1.3}] [expr {$y_shield - 1.3}] [expr {$x_stack + 1.3}] [expr {$y_shield + 1.3}]
-    keep_out [expr {$x_stack - 1.3}] [expr {$y_shield - 1.3}] [expr {$x_stack + 1.3}] [expr {$y_shield + 1.3}]
+    rect metal6 [expr {$x_stack - 1.3}] [expr {$y_bar_low - 0.1}] [expr {$x_stack + 1.3}] [expr {$y_bar_high + 0.1}]
+    vias via3 [expr {$x_stack - 1.0}] [expr {$y_bar_low + 0.2}] [expr {$x_stack - 0.1}] [expr {$y_bar_high - 0.2}]
+    vias via4 [expr {$x_stack + 0.1}] [expr {$y_bar_low + 0.2}] [expr {$x_stack + 1.0}] [expr {$y_bar_high - 0.2}]
+    vias via5 [expr {$x_stack - 1.0}] [expr {$y_bar_low + 0.3}] [expr {$x_stack - 0.2}] [expr {$y_bar_high - 0.3}]
+    vias via6 [expr {$x_stack - 1.3}] [expr {$y_bar_low - 0.1}] [expr {$x_stack + 1.3}] [expr {$y_bar_high + 0.1}]
+    keep_out [expr {$x_stack - 1.3}] [expr {$y_bar_low - 0.1}] [expr {$x_stack + 1.3}] [expr {$y_bar_high + 0.1}]
     keep_out 0 [expr {$y_shield - 1.5}] 4.0 [expr {$y_shield + 1.5}]
     keep_out [expr {$x_end - 4.0}] [expr {$y_shield - 1.5}] $x_end [expr {$y_shield + 1.5}]
 
     # Slots on a lattice over the rest of the plane, each as long as the
-    # keep-outs and the plane's edge allow
+    # keep-outs and the plane's edge allow. A slot that a grid's keep-out
+    # blocks moves down by up to 9 um, or the plane under a grid that
+    # starts just above a lattice row runs solid for more than 30 um.
     for {set ys 4.0} {$ys < $y_rf} {set ys [expr {$ys + 26.0}]} {
         set xs 3.0
         while {$xs + 4.0 <= $x_end - 2.5} {
             set length 0.0
-            for {set trial 15.0} {$trial >= 4.0} {set trial [expr {$trial - 1.0}]} {
-                set top $y_rf
-                foreach {x1 x2 plane_top} $plane {
-                    if {$x1 < $xs + $trial + 2.5 && $x2 > $xs - 2.5} {
-                        set top [expr {min($top, $plane_top, $y_rf - 5.2)}]
+            for {set shift 0.0} {$shift <= 9.0 && $length == 0.0} {set shift [expr {$shift + 1.0}]} {
+                set y_slot [expr {$ys - $shift}]
+                for {set trial 15.0} {$trial >= 4.0} {set trial [expr {$trial - 1.0}]} {
+                    set top $y_rf
+                    foreach {x1 x2 plane_top} $plane {
+                        if {$x1 < $xs + $trial + 2.5 && $x2 > $xs - 2.5} {
+                            set top [expr {min($top, $plane_top, $y_rf - 5.2)}]
+                        }
                     }
-                }
-                if {$xs + $trial <= $x_end - 2.5 && $ys + 5.0 <= $top
-                        && [clear_of_keep_outs $xs $ys [expr {$xs + $trial}] [expr {$ys + 2.5}] 1.5]} {
-                    set length $trial
-                    break
+                    if {$xs + $trial <= $x_end - 2.5 && $y_slot + 5.0 <= $top
+                            && [clear_of_keep_outs $xs $y_slot [expr {$xs + $trial}] [expr {$y_slot + 2.5}] 1.5]} {
+                        set length $trial
+                        break
+                    }
                 }
             }
             if {$length > 0} {
-                slot $xs $ys [expr {$xs + $length}] [expr {$ys + 2.5}]
+                slot $xs $y_slot [expr {$xs + $length}] [expr {$y_slot + 2.5}]
                 set xs [expr {$xs + $length + 6.0}]
             } else {
                 set xs [expr {$xs + 1.0}]
@@ -601,9 +623,9 @@ proc draw_bank {cell_name schematic} {
         tag g$k metal3 0.5 [expr {$y_lines + [track $k] * $line_pitch}] [expr {2 + $k}]
         tag c$k metal3 0.5 [expr {$y_lines + [track [expr {$k + 8}]] * $line_pitch}] [expr {10 + $k}]
     }
-    tag vss metal7 2.0 [expr {$y_lines + 8 * $line_pitch}] 18
+    tag vss metal7 2.0 $y_shield 18
     tag vss metal7 [expr {[dict get $msb x_left] + [dict get $msb column] / 2.0}] 1.0
-    tag vss metal7 [expr {$x_end - 2.0}] [expr {$y_lines + 8 * $line_pitch}]
+    tag vss metal7 [expr {$x_end - 2.0}] $y_shield
 
     puts "banks: $cell_name drawn, [format %.1f $x_end] x [format %.1f [expr {$y_rf + $height_rf}]] um"
     select top cell

@@ -12,7 +12,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=C1
 model=cap_cmim
 w=\{cap_w\}
 l=\{cap_l\}
-m=1
+m=\{plates\}
 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l1 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 -220 0 0 {name=l2 sig_type=std_logic lab=rf}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname cap_w=@cap_w cap_l=@cap_l switch_w=@switch_w fingers=@fingers units=@units gate_l=@gate_l top_l=@top_l mid_l=@mid_l"
-template="name=x1 cap_w=10u cap_l=10u switch_w=20u fingers=4 units=1 gate_l=15u top_l=13u mid_l=20u"
+format="@name @pinlist @symname cap_w=@cap_w cap_l=@cap_l switch_w=@switch_w fingers=@fingers units=@units gate_l=@gate_l top_l=@top_l mid_l=@mid_l plates=@plates"
+template="name=x1 cap_w=10u cap_l=10u switch_w=20u fingers=4 units=1 gate_l=15u top_l=13u mid_l=20u plates=1"
 }
 V {}
 S {}
@@ -25,5 +25,5 @@ B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
 T {vss} -55 23 0 0 0.2 0.2 {}
 T {@symname} 0 -45 0 0 0.25 0.25 {hcenter=true}
 T {@name} 65 -65 0 0 0.2 0.2 {}
-T {Ct @cap_w x @cap_l} 0 -15 0 0 0.15 0.15 {}
+T {Ct @cap_w x @cap_l x @plates} 0 -15 0 0 0.15 0.15 {}
 T {sw @switch_w ng @fingers x @units} 0 5 0 0 0.15 0.15 {}

@@ -93,8 +93,8 @@ C {lab_pin.sym} 720 10 0 0 {name=l19 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 720 30 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {Step 63.2 fF, Ct from simulation.\nWidth for Con/Coff 5.4.} 740 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1000 0 0 0 {name=xbit5
-cap_w=10.87u
-cap_l=10.87u
+cap_w=10.76u
+cap_l=10.76u
 switch_w=19.9u
 fingers=4
 units=5
@@ -105,10 +105,10 @@ C {lab_pin.sym} 920 -30 0 0 {name=l21 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 920 -10 0 0 {name=l22 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 920 10 0 0 {name=l23 sig_type=std_logic lab=c5}
 C {lab_pin.sym} 920 30 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Step 120.475 fF, Ct from simulation.\nWidth for Con/Coff 5.4.} 940 70 0 0 0.18 0.18 {}
+T {Step 120.475 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nMIM cut for 1.5 LSB of carry\noverlap at slow_hot, extracted.} 940 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1200 0 0 0 {name=xbit6
-cap_w=15.35u
-cap_l=15.35u
+cap_w=15.17u
+cap_l=15.17u
 switch_w=20.14u
 fingers=4
 units=10
@@ -119,10 +119,10 @@ C {lab_pin.sym} 1120 -30 0 0 {name=l25 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1120 -10 0 0 {name=l26 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 1120 10 0 0 {name=l27 sig_type=std_logic lab=c6}
 C {lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {Step 240.95 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate\nshortened for settling.} 1140 70 0 0 0.18 0.18 {}
+T {Step 240.95 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate\nshortened for settling.\nMIM cut for 1.5 LSB of carry\noverlap at slow_hot, extracted.} 1140 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1400 0 0 0 {name=xbit7
-cap_w=21.565u
-cap_l=21.565u
+cap_w=21.28u
+cap_l=21.28u
 switch_w=20.24u
 fingers=4
 units=20
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l29 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1320 -10 0 0 {name=l30 sig_type=std_logic lab=g7}
 C {lab_pin.sym} 1320 10 0 0 {name=l31 sig_type=std_logic lab=c7}
 C {lab_pin.sym} 1320 30 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Step 481.9 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top\nshortened for settling.} 1340 70 0 0 0.18 0.18 {}
+T {Step 481.9 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top\nshortened for settling.\nMIM cut for 1.5 LSB of carry\noverlap at slow_hot, extracted.} 1340 70 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=C1
 model=cap_cmim
 w=7.09u

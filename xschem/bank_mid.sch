@@ -121,19 +121,20 @@ C {lab_pin.sym} 1120 10 0 0 {name=l27 sig_type=std_logic lab=c6}
 C {lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {Step 481.9 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top\nshortened for settling.} 1140 70 0 0 0.18 0.18 {}
 C {bank_bit.sym} 1400 0 0 0 {name=xbit7
-cap_w=30u
-cap_l=30u
+cap_w=21.535u
+cap_l=21.535u
 switch_w=19.82u
 fingers=4
 units=41
 gate_l=1.8u
 top_l=6u
-mid_l=12.9u}
+mid_l=12.9u
+plates=2}
 C {lab_pin.sym} 1320 -30 0 0 {name=l29 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1320 -10 0 0 {name=l30 sig_type=std_logic lab=g7}
 C {lab_pin.sym} 1320 10 0 0 {name=l31 sig_type=std_logic lab=c7}
 C {lab_pin.sym} 1320 30 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Step 963.8 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top, mid\nshortened for settling.} 1340 70 0 0 0.18 0.18 {}
+T {Step 963.8 fF, Ct from simulation.\nWidth for Con/Coff 5.4.\nResistors on gate, top, mid\nshortened for settling.\nTwo plates side by side under the feed,\nsince one would pass the 30 um side\nof the MIM generator. Sized for 1.5 LSB\nof carry overlap at slow_hot, extracted.} 1340 70 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=C1
 model=cap_cmim
 w=11.16u
