@@ -77,9 +77,11 @@ $(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
 # Fingers are joined where their terminals lie within 0.2 ohm (drain, source)
-# and 3 ohm (gate, bulk) under equal finger currents: on the drawn banks that
-# keeps the line within 0.02 deg of Magic's netlist (make reduce_check)
-REDUCE_OPTIONS := -spread 0.2 -control 3
+# and 3 ohm (gate, bulk) under equal finger currents, and those steps are
+# halved for a device until joining removes at most 0.5 % of the resistance
+# on each of its nets. Without the share, the joins took 1.3 % off the middle
+# bank's MSB.
+REDUCE_OPTIONS := -share 0.005 -spread 0.2 -control 3
 $(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl Makefile
 	tclsh layout/reduce.tcl $(REDUCE_OPTIONS) $< $@
 

@@ -14,7 +14,7 @@ proc value {text} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh layout/reduce.tcl ?-fingers 0|1? ?-spread OHM? ?-control OHM? ?-short OHM? ?-tau SECOND? ?-degree N? ?-prune RATIO?\
+    puts stderr "usage: tclsh layout/reduce.tcl ?-fingers 0|1? ?-share RATIO? ?-spread OHM? ?-control OHM? ?-short OHM? ?-tau SECOND? ?-degree N? ?-prune RATIO?\
         ?-float OHM? ?-coupling FARAD? ?-ground NET? ?-bias MODEL,...? ?-keep PATTERN? FULL.spice REDUCED.spice"
     exit 2
 }
@@ -26,7 +26,7 @@ proc fail {message} {
 }
 
 # Options
-set settings [dict create fingers 1 spread 0.05 control 1 short 0.01 tau 1e-13 degree 30 prune 1e-5 float 1e12 coupling 0.1e-15 \
+set settings [dict create fingers 1 share 0.005 spread 0.05 control 1 short 0.01 tau 1e-13 degree 30 prune 1e-5 float 1e12 coupling 0.1e-15 \
     ground vss keep {} bias {rhigh rppd rsil}]
 while {[string match "-*" [lindex $argv 0]]} {
     set key [string range [lindex $argv 0] 1 end]
@@ -559,23 +559,91 @@ proc solve {unknown inject} {
     return $result
 }
 
-# Potential of each terminal of a device's fingers on one net, with equal
-# currents into every finger and its sinks held at 0 V, for one ampere in all
-proc potentials {weights sinks} {
+# Potential of each terminal of a device's fingers on one net, for the given
+# finger currents, with the net's sinks held at 0 V
+proc potentials {inject sinks} {
     global adjacent
-    set net [root [lindex [dict keys $weights] 0]]
+    set net [root [lindex [dict keys $inject] 0]]
     set unknown {}
     foreach node [array names adjacent] {
         if {[root $node] eq $net && $node ni $sinks} {
             lappend unknown $node
         }
     }
-    set total 0.0
-    foreach weight [dict values $weights] {
-        set total [expr {$total + $weight}]
-    }
-    set inject [dict map {node weight} $weights {expr {$weight / $total}}]
     return [solve $unknown $inject]
+}
+
+# Potential of a node, 0 V where the solve held it
+proc level {levels node} {
+    if {[dict exists $levels $node]} {
+        return [dict get $levels $node]
+    }
+    return 0.0
+}
+
+# Group the terminal nodes that a set of clusters joins on one position,
+# where clusters sharing a node join through it
+proc terminal_sets {clusters position} {
+    set owner [dict create]
+    set sets [dict create]
+    set count 0
+    foreach cluster $clusters {
+        set nodes [lsort -unique [lmap finger $cluster {find [lindex $finger $position]}]]
+        set ids [lsort -unique [lmap node $nodes {
+            if {![dict exists $owner $node]} {
+                continue
+            }
+            dict get $owner $node
+        }]]
+        foreach id $ids {
+            lappend nodes {*}[dict get $sets $id]
+            dict unset sets $id
+        }
+        set nodes [lsort -unique $nodes]
+        incr count
+        dict set sets $count $nodes
+        foreach node $nodes {
+            dict set owner $node $count
+        }
+    }
+    return [dict values $sets]
+}
+
+# Bound the resistance that joining each set removes from a net
+# Every set is moved to its current-weighted mean potential, which keeps the
+# sum of current times potential, so by the Dirichlet principle the net's
+# resistance falls by no more than the energy of that move in the resistors
+# around the moved nodes.
+proc removal_bound {sets levels inject} {
+    global adjacent
+    set shift [dict create]
+    foreach nodes $sets {
+        if {[llength $nodes] < 2} {
+            continue
+        }
+        set weight 0.0
+        set sum 0.0
+        foreach node $nodes {
+            set current [dict get $inject $node]
+            set weight [expr {$weight + $current}]
+            set sum [expr {$sum + $current * [level $levels $node]}]
+        }
+        set mean [expr {$sum / $weight}]
+        foreach node $nodes {
+            dict set shift $node [expr {$mean - [level $levels $node]}]
+        }
+    }
+    set bound 0.0
+    dict for {node delta} $shift {
+        foreach {next siemens} $adjacent($node) {
+            if {[dict exists $shift $next]} {
+                set bound [expr {$bound + 0.5 * $siemens * ($delta - [dict get $shift $next]) ** 2}]
+            } else {
+                set bound [expr {$bound + $siemens * $delta ** 2}]
+            }
+        }
+    }
+    return $bound
 }
 
 # Join the fingers of each device in clusters
@@ -584,11 +652,14 @@ proc potentials {weights sinks} {
 # the spread limit for drain and source and of the control limit for gate and
 # bulk, and each cluster's terminals are joined. Joining every finger of a
 # device would short the wiring between them, which on a resistive spine
-# drops as much as the fingers themselves. A net's current leaves at its port,
-# or else at the channel terminals of other devices, or, on a gate line, at
-# its bias resistor.
+# drops as much as the fingers themselves, so the steps are halved until the
+# bound on the resistance removed from each net is within the share of that
+# net's own resistance. A net's current leaves at its port, or else at the
+# channel terminals of other devices, or, on a gate line, at its bias
+# resistor.
 set joined 0
 set clusters 0
+set largest_share 0.0
 if {$fingers_joined} {
     set groups [dict create]
     set channel [dict create]
@@ -620,12 +691,12 @@ if {$fingers_joined} {
     }
 
     dict for {key fingers_of} $groups {
-        # Place each finger by its terminals' potentials
-        set place [lrepeat [llength $fingers_of] {}]
-        foreach position {0 1 2 3} limit [list $spread $control $spread $control] {
+        # Solve each terminal net for one ampere shared by the fingers
+        set solved [dict create]
+        foreach position {0 1 2 3} {
             set weights [dict create]
             foreach finger $fingers_of {
-                accumulate weights [find [lindex $finger $position]] 1.0
+                accumulate weights [find [lindex $finger $position]] [expr {1.0 / [llength $fingers_of]}]
             }
             if {[dict size $weights] < 2} {
                 continue
@@ -651,12 +722,54 @@ if {$fingers_joined} {
                 continue
             }
             set levels [potentials $weights $sinks]
-            set place [lmap spot $place finger $fingers_of {
-                set node [find [lindex $finger $position]]
-                set level [expr {[dict exists $levels $node] ? [dict get $levels $node] : 0.0}]
-                concat $spot [expr {round($level / $limit)}]
-            }]
+            set own 0.0
+            dict for {node current} $weights {
+                set own [expr {$own + $current * [level $levels $node]}]
+            }
+            dict set solved $position [list $levels $weights $own]
         }
+
+        # Place each finger by its terminals' potentials, halving the steps
+        # until every net keeps its share
+        set scale 1.0
+        for {set halving 0} {$halving <= 60} {incr halving} {
+            set place [lrepeat [llength $fingers_of] {}]
+            dict for {position entry} $solved {
+                set levels [lindex $entry 0]
+                set limit [expr {$scale * ($position % 2 ? $control : $spread)}]
+                set place [lmap spot $place finger $fingers_of {
+                    concat $spot [expr {round([level $levels [find [lindex $finger $position]]] / $limit)}]
+                }]
+            }
+            set members [dict create]
+            foreach spot $place finger $fingers_of {
+                dict lappend members $spot $finger
+            }
+            set worst 0.0
+            dict for {position entry} $solved {
+                lassign $entry levels weights own
+                if {$own <= 0} {
+                    continue
+                }
+                set bound [removal_bound [terminal_sets [dict values $members] $position] $levels $weights]
+                set worst [expr {max($worst, $bound / $own)}]
+            }
+            if {$worst <= $share} {
+                break
+            }
+            set scale [expr {$scale / 2}]
+        }
+
+        # Keep every finger apart where no step was small enough
+        if {$worst > $share} {
+            set members [dict create]
+            set index 0
+            foreach finger $fingers_of {
+                dict set members [incr index] [list $finger]
+            }
+            set worst 0.0
+        }
+        set largest_share [expr {max($largest_share, $worst)}]
 
         # Join each cluster's terminals
         set members [dict create]
@@ -856,7 +969,8 @@ foreach line $output_devices {
 set elements_after [expr {[llength $output_devices] + [llength $output_resistors] + [llength $output_capacitors]}]
 puts [format "reduce: %s, %d elements and %d nodes to %d and %d (%d resistors, %d capacitors,\
     %d devices for %d fingers; %d ties dropped, %d kept, %d joined at fingers in %d clusters, %d merged, %d eliminated, %d pruned,\
-    %d couplings of %.2f fF to %s)" \
+    %d couplings of %.2f fF to %s; joining removes at most %.3g %% of a net's resistance)" \
     [file tail $netlist] $elements_before $nodes_before $elements_after [dict size $nodes_after] \
     [llength $output_resistors] [llength $output_capacitors] [llength $output_devices] $fingers \
-    $dropped $restored $joined $clusters $collapsed $eliminated $pruned $grounded_count [expr {$grounded_farad * 1e15}] $ground_node]
+    $dropped $restored $joined $clusters $collapsed $eliminated $pruned $grounded_count [expr {$grounded_farad * 1e15}] $ground_node \
+    [expr {$largest_share * 100}]]

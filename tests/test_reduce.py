@@ -11,8 +11,8 @@ SCRIPT = Path(__file__).parents[1] / "layout" / "reduce.tcl"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
-def reduce(source, target):
-    return subprocess.run(["tclsh", str(SCRIPT), str(source), str(target)],
+def reduce(source, target, *options):
+    return subprocess.run(["tclsh", str(SCRIPT), *options, str(source), str(target)],
                           capture_output=True, text=True)
 
 
@@ -30,7 +30,7 @@ def elements(path):
 def conductance(rows, nodes):
     index = {node: position for position, node in enumerate(nodes)}
     matrix = np.zeros((len(nodes), len(nodes)))
-    for name, plus, minus, ohm in (row for row in rows if row[0][0] == "R"):
+    for name, plus, minus, ohm, *model in (row for row in rows if row[0][0] == "R"):
         siemens = 1 / number(ohm)
         for a, b in ((plus, minus), (minus, plus)):
             matrix[index[a], index[a]] += siemens
@@ -93,3 +93,34 @@ def test_missing_file_fails(tmp_path):
     result = reduce(tmp_path / "absent.spice", tmp_path / "out.spice")
     assert result.returncode != 0
     assert "cannot be read" in result.stderr
+
+
+def spine_resistance(rows):
+    # Drain port to the fingers for one ampere shared equally by the four
+    # fingers, each instance taking its share by m
+    nodes = sorted({node for row in rows if row[0][0] == "R" for node in row[1:3]})
+    matrix = conductance(rows, nodes)
+    inject = np.zeros(len(nodes))
+    for row in (row for row in rows if row[0][0] == "X"):
+        settings = dict(word.split("=") for word in row[6:])
+        inject[nodes.index(row[1])] += float(settings.get("m", 1)) / 4
+    free = [index for index, node in enumerate(nodes) if node != "d"]
+    levels = np.linalg.solve(matrix[np.ix_(free, free)], inject[free])
+    return float(inject[free] @ levels)
+
+
+@pytest.mark.parametrize("share, devices", [("0.005", 4), ("0.05", 3), ("1", 1)])
+def test_share_limits_finger_joining(tmp_path, share, devices):
+    # Fingers 1 ohm apart on the drain spine see 1.875 ohm, and joining them
+    # all would leave the 1 ohm to the first finger
+    target = tmp_path / "spine.spice"
+    result = reduce(CASES / "reduce_spine.spice", target, "-share", share, "-spread", "10", "-control", "10")
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    rows = elements(target)
+    ohm = spine_resistance(rows)
+    print(f"share {share}: {ohm:.4f} ohm against 1.875 ohm, {len([row for row in rows if row[0][0] == 'X'])} devices")
+    assert len([row for row in rows if row[0][0] == "X"]) == devices
+    assert 1.875 - ohm <= float(share) * 1.875 + 1e-9
+    if share == "1":
+        assert ohm == pytest.approx(1.0)
