@@ -66,7 +66,9 @@ build/osdi/word_guess.osdi: benches/word_guess.va
 
 # Extract each drawn bank with its wiring resistance, then reduce it for the
 # vernier's runs; the full netlist is also kept under its own subcircuit name
-# (bank_end_full), with a vernier that uses it, for the reduce_check bench
+# (bank_end_full), with a vernier that uses it, for the reduce_check bench.
+# Both give the wiring resistors the metal's temperature coefficient, which
+# Magic leaves out.
 EXTRACTED := build/extracted
 BANKS_EXTRACTED := $(EXTRACTED)/bank_end.reduced.spice $(EXTRACTED)/bank_mid.reduced.spice
 CHECK_NETLISTS := $(EXTRACTED)/bank_end.full.spice $(EXTRACTED)/bank_mid.full.spice $(EXTRACTED)/vernier_full.spice
@@ -85,9 +87,8 @@ REDUCE_OPTIONS := -share 0.005 -spread 0.2 -control 3
 $(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl Makefile
 	tclsh layout/reduce.tcl $(REDUCE_OPTIONS) $< $@
 
-$(EXTRACTED)/%.full.spice: $(EXTRACTED)/%.spice
-	sed -E 's/^(\.subckt|\.ends) $*( |$$)/\1 $*_full\2/' $< > $@
-	@grep -q '^\.subckt $*_full ' $@ || { echo "$@ has no .subckt $*_full line"; rm -f $@; exit 1; }
+$(EXTRACTED)/%.full.spice: $(EXTRACTED)/%.spice layout/reduce.tcl
+	tclsh layout/reduce.tcl -rename $*_full $< $@
 
 $(EXTRACTED)/vernier_full.spice: spice/vernier.spice
 	@mkdir -p $(EXTRACTED)

@@ -15,7 +15,8 @@ proc value {text} {
 
 proc usage {} {
     puts stderr "usage: tclsh layout/reduce.tcl ?-fingers 0|1? ?-share RATIO? ?-spread OHM? ?-control OHM? ?-short OHM? ?-tau SECOND? ?-degree N? ?-prune RATIO?\
-        ?-float OHM? ?-coupling FARAD? ?-ground NET? ?-bias MODEL,...? ?-keep PATTERN? FULL.spice REDUCED.spice"
+        ?-float OHM? ?-coupling FARAD? ?-ground NET? ?-bias MODEL,...? ?-keep PATTERN? ?-tc PER_KELVIN? ?-rename SUBCKT?\
+        FULL.spice REDUCED.spice"
     exit 2
 }
 
@@ -26,15 +27,18 @@ proc fail {message} {
 }
 
 # Options
+# The wiring's temperature coefficient about 25 C is taken as the coils'
+# 3.5e-3 per K, because the kit's documents on this machine give no readable
+# figure for the metals.
 set settings [dict create fingers 1 share 0.005 spread 0.05 control 1 short 0.01 tau 1e-13 degree 30 prune 1e-5 float 1e12 coupling 0.1e-15 \
-    ground vss keep {} bias {rhigh rppd rsil}]
+    ground vss keep {} bias {rhigh rppd rsil} tc 3.5e-3 rename {}]
 while {[string match "-*" [lindex $argv 0]]} {
     set key [string range [lindex $argv 0] 1 end]
     if {![dict exists $settings $key] || [llength $argv] < 2} {
         usage
     }
     set setting [lindex $argv 1]
-    if {$key ni {ground keep bias} && ![string is double -strict $setting]} {
+    if {$key ni {ground keep bias rename} && ![string is double -strict $setting]} {
         usage
     }
     if {$key eq "bias"} {
@@ -146,6 +150,36 @@ if {$subckt eq ""} {
 }
 if {!$ends} {
     fail "no .ends line"
+}
+set wiring_model "wiring r tnom=25 tc1=$tc"
+
+# Only rename the subcircuit and give its resistors the wiring's coefficient
+if {$rename ne ""} {
+    set output {}
+    set count 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                lappend output [join [lreplace $words 1 1 $rename]] ".model $wiring_model"
+            }
+            .ends {
+                lappend output ".ends $rename"
+            }
+            r* {
+                lappend output "$line wiring"
+                incr count
+            }
+            default {
+                lappend output $line
+            }
+        }
+    }
+    set file [open $target w]
+    puts $file [join $output "\n"]
+    close $file
+    puts "reduce: [file tail $netlist], $subckt renamed $rename, $count resistors given tc1=$tc"
+    exit 0
 }
 
 # Count what came in
@@ -899,7 +933,7 @@ set index 0
 foreach node [lsort [array names adjacent]] {
     foreach {next siemens} $adjacent($node) {
         if {[string compare $node $next] < 0} {
-            lappend output_resistors [format "R%d %s %s %.8g" $index $node $next [expr {1.0 / $siemens}]]
+            lappend output_resistors [format "R%d %s %s %.8g wiring" $index $node $next [expr {1.0 / $siemens}]]
             incr index
         }
     }
@@ -946,6 +980,7 @@ dict for {key farad} $sums {
 set file [open $target w]
 puts $file "* $subckt, reduced from [file tail $netlist] by layout/reduce.tcl"
 puts $file $header
+puts $file ".model $wiring_model"
 puts $file [join [concat $output_devices $output_resistors $output_capacitors] "\n"]
 puts $file ".ends $subckt"
 close $file

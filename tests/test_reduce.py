@@ -124,3 +124,42 @@ def test_share_limits_finger_joining(tmp_path, share, devices):
     assert 1.875 - ohm <= float(share) * 1.875 + 1e-9
     if share == "1":
         assert ohm == pytest.approx(1.0)
+
+
+def test_reduced_wiring_has_coefficient(tmp_path):
+    target = tmp_path / "network.spice"
+    result = reduce(CASES / "reduce_network.spice", target, "-tc", "4e-3")
+    assert result.returncode == 0, result.stderr
+    lines = target.read_text().splitlines()
+    print("\n".join(line for line in lines if line.startswith((".model", "R"))))
+    assert ".model wiring r tnom=25 tc1=4e-3" in lines
+    resistors = [line.split() for line in lines if line.startswith("R")]
+    assert resistors and all(len(row) == 5 and row[4] == "wiring" for row in resistors)
+
+
+def test_rename_keeps_values(tmp_path):
+    source = CASES / "reduce_network.spice"
+    target = tmp_path / "network_full.spice"
+    result = reduce(source, target, "-rename", "network_full")
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    lines = target.read_text().splitlines()
+    assert ".subckt network_full a b vss" in lines
+    assert ".ends network_full" in lines
+    assert ".model wiring r tnom=25 tc1=3.5e-3" in lines
+    expected = [line + " wiring" for line in source.read_text().splitlines() if line.startswith("R")]
+    assert [line for line in lines if line.startswith("R")] == expected
+
+
+@pytest.mark.parametrize("case, message", [
+    ("reduce_no_ends.spice", "no .ends line"),
+    ("reduce_bad_value.spice", "unparsed value '10xyz'"),
+    ("reduce_no_subckt.spice", "outside the subcircuit"),
+])
+def test_rename_refuses_garbled_netlist(tmp_path, case, message):
+    target = tmp_path / "out.spice"
+    result = reduce(CASES / case, target, "-rename", "renamed")
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not target.exists()
