@@ -686,10 +686,10 @@ proc removal_bound {sets levels inject} {
 # the spread limit for drain and source and of the control limit for gate and
 # bulk, and each cluster's terminals are joined. Joining every finger of a
 # device would short the wiring between them, which on a resistive spine
-# drops as much as the fingers themselves, so the steps are halved until the
-# bound on the resistance removed from each net is within the share of that
-# net's own resistance. A net's current leaves at its port, or else at the
-# channel terminals of other devices, or, on a gate line, at its bias
+# drops as much as the fingers themselves, so the step of each net is halved
+# until the bound on the resistance removed from that net is within the share
+# of the net's own resistance. A net's current leaves at its port, or else at
+# the channel terminals of other devices, or, on a gate line, at its bias
 # resistor.
 set joined 0
 set clusters 0
@@ -763,14 +763,14 @@ if {$fingers_joined} {
             dict set solved $position [list $levels $weights $own]
         }
 
-        # Place each finger by its terminals' potentials, halving the steps
-        # until every net keeps its share
-        set scale 1.0
-        for {set halving 0} {$halving <= 60} {incr halving} {
+        # Place each finger by its terminals' potentials, halving the step
+        # of every net that loses more than its share
+        set scales {1.0 1.0 1.0 1.0}
+        for {set halving 0} {$halving <= 240} {incr halving} {
             set place [lrepeat [llength $fingers_of] {}]
             dict for {position entry} $solved {
                 set levels [lindex $entry 0]
-                set limit [expr {$scale * ($position % 2 ? $control : $spread)}]
+                set limit [expr {[lindex $scales $position] * ($position % 2 ? $control : $spread)}]
                 set place [lmap spot $place finger $fingers_of {
                     concat $spot [expr {round([level $levels [find [lindex $finger $position]]] / $limit)}]
                 }]
@@ -780,6 +780,7 @@ if {$fingers_joined} {
                 dict lappend members $spot $finger
             }
             set worst 0.0
+            set over {}
             dict for {position entry} $solved {
                 lassign $entry levels weights own
                 if {$own <= 0} {
@@ -787,11 +788,16 @@ if {$fingers_joined} {
                 }
                 set bound [removal_bound [terminal_sets [dict values $members] $position] $levels $weights]
                 set worst [expr {max($worst, $bound / $own)}]
+                if {$bound > $share * $own} {
+                    lappend over $position
+                }
             }
             if {$worst <= $share} {
                 break
             }
-            set scale [expr {$scale / 2}]
+            foreach position $over {
+                lset scales $position [expr {[lindex $scales $position] / 2}]
+            }
         }
 
         # Keep every finger apart where no step was small enough
@@ -806,10 +812,6 @@ if {$fingers_joined} {
         set largest_share [expr {max($largest_share, $worst)}]
 
         # Join each cluster's terminals
-        set members [dict create]
-        foreach spot $place finger $fingers_of {
-            dict lappend members $spot $finger
-        }
         incr clusters [dict size $members]
         dict for {spot cluster} $members {
             foreach position {0 1 2 3} {
