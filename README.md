@@ -146,23 +146,24 @@ The wiring misses that aim by a factor of up to 2.2, at the middle MSB. A DC sol
 
 Magic's resistance netlists have 5,021 elements (bank_end) and 12,742 (bank_mid), and on them the 256-state sparams sweep took 20 minutes at typ, more than CI's time allows across every bench and corner, so every vernier row runs on netlists reduced by layout/reduce.tcl. `make extracted` writes build/extracted/bank_end.reduced.spice and bank_mid.reduced.spice, and signoff/vernier.toml gives them to every vernier bench through the cells' `extracted` keys. You can run the reduction by hand:
 
-    tclsh layout/reduce.tcl -spread 0.2 -control 3 build/extracted/bank_mid.spice build/extracted/bank_mid.reduced.spice
+    tclsh layout/reduce.tcl -share 0.005 -spread 0.2 -control 3 build/extracted/bank_mid.spice build/extracted/bank_mid.reduced.spice
 
 It keeps the resistance on every path that carries current and removes what it can prove small. In order, it:
 
 1. drops resistors of 1e12 ohm and over (Magic's ties of floating pieces), unless a piece that carries a device would be left with no DC path;
-2. joins the fingers of each device in clusters, so that a cluster becomes one instance with m (areas averaged after each finger is turned to one orientation);
+2. joins the fingers of each device in clusters, so that a cluster becomes one instance with m (areas averaged after each finger is turned to one orientation), as long as the resistance removed from each of the device's nets stays within a share of that net's own resistance;
 3. collapses resistors under 0.01 ohm and eliminates every internal node whose time constant is under 0.1 ps and whose elimination adds no resistors (exact star-mesh elimination, its capacitance handed to its neighbours), and removes a floating piece with capacitance alone as an exact capacitive divider;
 4. prunes a resistor whose conductance is under 1e-5 of the total at both of its ends;
 5. sends to vss, half at each end, the couplings between two nets other than vss whose sum over all their pieces is under 0.1 fF.
 
 Every port and every net's labelled node (xbitK_gate_upper, xbitK_top and so on) keeps its name, so the benches can probe it. Garbled input (no `.subckt` or `.ends`, a value or line that cannot be read) stops the script with an error.
 
-Joining fingers is the step that costs accuracy, because shorting the terminals of all the fingers of a device would also short the wiring between them. The script therefore solves each net with equal currents into the fingers and joins only fingers whose drain and source potentials for one ampere in all lie in the same step (`-spread`), and whose gate and bulk potentials lie in the same step (`-control`). `make extracted` sets 0.2 ohm and 3 ohm. The options set every limit:
+Joining fingers is the step that costs accuracy, because shorting the terminals of all the fingers of a device would also short the wiring between them. The script therefore solves each net with equal currents into the fingers and joins only fingers whose drain and source potentials for one ampere in all lie in the same step (at most `-spread`), and whose gate and bulk potentials lie in the same step (at most `-control`). The same solve gives the net's own resistance, the sum of each finger's current times its potential, and a bound on what the clusters remove from it: each cluster's nodes are moved to their current-weighted mean potential, and the energy of that move in the resistors around them is at least the resistance lost (Dirichlet principle). While the bound on a net exceeds `-share` of its own resistance, that net's step is halved. A fixed step alone removes the largest share from the path of least resistance, and took 1.3 % off the middle bank's MSB. `make extracted` sets a share of 0.5 % with steps of at most 0.2 ohm and 3 ohm. The options set every limit:
 
 | Option | Default | Sets |
 |---|---|---|
-| -spread | 0.05 ohm | step of drain and source potentials within which fingers are joined |
+| -share | 0.005 | largest bound on the resistance that joining removes from a net, as a share of the net's own |
+| -spread | 0.05 ohm | largest step of drain and source potentials within which fingers are joined |
 | -control | 1 ohm | the same step for gate and bulk |
 | -fingers | 1 | 0 keeps every finger |
 | -short | 0.01 ohm | resistors collapsed into one node |
@@ -174,11 +175,15 @@ Joining fingers is the step that costs accuracy, because shorting the terminals 
 | -ground | vss | ground net |
 | -bias | rhigh,rppd,rsil | device models that carry bias current only, never a sink of a net's current |
 | -keep | | glob pattern of further nodes to keep (repeatable) |
+| -tc | 3.5e-3 per K | temperature coefficient of the wiring about 25 C |
+| -rename | | only renames the subcircuit and gives its resistors the coefficient |
 
-The script prints one line with the element and node counts before and after.
+The script prints one line with the element and node counts before and after, and the largest share bound of any net.
+
+Magic writes its resistors without a temperature coefficient, so the script writes a `wiring` model with tnom=25 and tc1 from `-tc` into the subcircuit and gives it to every resistor, and `make extracted` passes Magic's full netlists through `-rename` (bank_end_full and bank_mid_full) to do the same. The coefficient is the coils' 3.5e-3 per K, because the kit's documents on this machine give no readable figure for the metals. At slow_hot it raises the worst insertion loss at 2.4 GHz from 3.98 dB to 4.05 dB and the loss spread from 3.12 dB to 3.17 dB.
 
 
-The reduced netlists have 1,903 elements and 401 nodes (end) and 4,913 elements and 471 nodes (middle). Parallel fingers joined with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of fewer, larger devices, which is pessimistic. Each bank's own settling row runs on Magic's full netlist. The sweeps, the settling decks and the IIP3 deck factor the matrix with KLU, which is two to three times faster on the banks' resistor meshes and left every state file the same.
+The reduced netlists have 2,521 elements and 575 nodes (end) and 7,352 elements and 1,078 nodes (middle), against 1,903 and 401, and 4,913 and 471, with the steps alone. At typ every bit's series resistance on them (bit bench) is within 0.14 % of its value on Magic's netlists, the middle bank's MSB 4.107 ohm against 4.104 ohm. The larger netlists cost run time: on one core a nominal trim run at typ takes 82 s against 46 s with the steps alone. Parallel fingers joined with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of fewer, larger devices, which is pessimistic. Each bank's own settling row runs on Magic's full netlist. The sweeps, the settling decks and the IIP3 deck factor the matrix with KLU, which is two to three times faster on the banks' resistor meshes and left every state file the same.
 
 The reduce_check bench (`make reduce_check`, benches/reduce_check.sp) places a whole line on the reduced banks beside one on Magic's netlists (renamed bank_end_full and bank_mid_full by `make extracted`) and compares them on bank words 0 and 255 and each bit alone at 1.8, 2.1 and 2.4 GHz, and on the settling time of every gate, top and mid node over the 0x7F to 0x80 step and back. The phase limit is tight because the step row's margin is 0.15 deg. The bench takes about 4 CPU minutes a corner, so it is a design bench and not a row of CI. One run of each corner at commit 584f992:
 
