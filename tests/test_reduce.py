@@ -11,8 +11,8 @@ SCRIPT = Path(__file__).parents[1] / "layout" / "reduce.tcl"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
-def reduce(source, target):
-    return subprocess.run(["tclsh", str(SCRIPT), str(source), str(target)],
+def reduce(source, target, *options):
+    return subprocess.run(["tclsh", str(SCRIPT), *options, str(source), str(target)],
                           capture_output=True, text=True)
 
 
@@ -30,7 +30,7 @@ def elements(path):
 def conductance(rows, nodes):
     index = {node: position for position, node in enumerate(nodes)}
     matrix = np.zeros((len(nodes), len(nodes)))
-    for name, plus, minus, ohm in (row for row in rows if row[0][0] == "R"):
+    for name, plus, minus, ohm, *model in (row for row in rows if row[0][0] == "R"):
         siemens = 1 / number(ohm)
         for a, b in ((plus, minus), (minus, plus)):
             matrix[index[a], index[a]] += siemens
@@ -93,3 +93,73 @@ def test_missing_file_fails(tmp_path):
     result = reduce(tmp_path / "absent.spice", tmp_path / "out.spice")
     assert result.returncode != 0
     assert "cannot be read" in result.stderr
+
+
+def spine_resistance(rows):
+    # Drain port to the fingers for one ampere shared equally by the four
+    # fingers, each instance taking its share by m
+    nodes = sorted({node for row in rows if row[0][0] == "R" for node in row[1:3]})
+    matrix = conductance(rows, nodes)
+    inject = np.zeros(len(nodes))
+    for row in (row for row in rows if row[0][0] == "X"):
+        settings = dict(word.split("=") for word in row[6:])
+        inject[nodes.index(row[1])] += float(settings.get("m", 1)) / 4
+    free = [index for index, node in enumerate(nodes) if node != "d"]
+    levels = np.linalg.solve(matrix[np.ix_(free, free)], inject[free])
+    return float(inject[free] @ levels)
+
+
+@pytest.mark.parametrize("share, devices", [("0.005", 4), ("0.05", 3), ("1", 1)])
+def test_share_limits_finger_joining(tmp_path, share, devices):
+    # Fingers 1 ohm apart on the drain spine see 1.875 ohm, and joining them
+    # all would leave the 1 ohm to the first finger
+    target = tmp_path / "spine.spice"
+    result = reduce(CASES / "reduce_spine.spice", target, "-share", share, "-spread", "10", "-control", "10")
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    rows = elements(target)
+    ohm = spine_resistance(rows)
+    print(f"share {share}: {ohm:.4f} ohm against 1.875 ohm, {len([row for row in rows if row[0][0] == 'X'])} devices")
+    assert len([row for row in rows if row[0][0] == "X"]) == devices
+    assert 1.875 - ohm <= float(share) * 1.875 + 1e-9
+    if share == "1":
+        assert ohm == pytest.approx(1.0)
+
+
+def test_reduced_wiring_has_coefficient(tmp_path):
+    target = tmp_path / "network.spice"
+    result = reduce(CASES / "reduce_network.spice", target, "-tc", "4e-3")
+    assert result.returncode == 0, result.stderr
+    lines = target.read_text().splitlines()
+    print("\n".join(line for line in lines if line.startswith((".model", "R"))))
+    assert ".model wiring r tnom=25 tc1=4e-3" in lines
+    resistors = [line.split() for line in lines if line.startswith("R")]
+    assert resistors and all(len(row) == 5 and row[4] == "wiring" for row in resistors)
+
+
+def test_rename_keeps_values(tmp_path):
+    source = CASES / "reduce_network.spice"
+    target = tmp_path / "network_full.spice"
+    result = reduce(source, target, "-rename", "network_full")
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    lines = target.read_text().splitlines()
+    assert ".subckt network_full a b vss" in lines
+    assert ".ends network_full" in lines
+    assert ".model wiring r tnom=25 tc1=3.5e-3" in lines
+    expected = [line + " wiring" for line in source.read_text().splitlines() if line.startswith("R")]
+    assert [line for line in lines if line.startswith("R")] == expected
+
+
+@pytest.mark.parametrize("case, message", [
+    ("reduce_no_ends.spice", "no .ends line"),
+    ("reduce_bad_value.spice", "unparsed value '10xyz'"),
+    ("reduce_no_subckt.spice", "outside the subcircuit"),
+])
+def test_rename_refuses_garbled_netlist(tmp_path, case, message):
+    target = tmp_path / "out.spice"
+    result = reduce(CASES / case, target, "-rename", "renamed")
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not target.exists()
