@@ -189,6 +189,17 @@ The reduce_check bench (`make reduce_check`, benches/reduce_check.sp) places a w
 
 Joining fingers more coarsely left more phase error at slow_hot: 0.0235 deg within 0.5 ohm and 5 ohm, and 0.0287 deg within 1 ohm and 10 ohm.
 
+The reduction is held to the rows of the reduce_compare bench (benches/reduce_compare.sp) at every corner. The bench places each bank alone, and a line of end bank, coil, middle bank, coil and end bank, on the reduced netlists beside the same on Magic's, with the gate and channel lines driven from DC sources through 100 ohm. On bank words 0 and 255 and each bit alone it compares the two lines' S21, S11 and S22 at 1.8, 2.1 and 2.4 GHz, and each bit's series resistance at 2.1 GHz on each bank alone, found as in the bit bench from the top node with every bit off and with the bit alone on. Each state is one `sp` analysis. The banks alone hang from port 5 because sp leaves the node voltages of the last port driven. S11 and S22 agree because the line is symmetric. A run takes about 2 CPU minutes a corner, most of it spent setting up Magic's netlists again for each state.
+
+| Row | Limit | typ | slow_hot | fast_cold |
+|---|---|---|---|---|
+| rs_err_pct | 1 % | 1.256 % | 0.855 % | 1.632 % |
+| loss_err_db | 0.05 dB | 0.0059 dB | 0.0065 dB | 0.0049 dB |
+| phase_err_deg | 0.02 deg | 0.0098 deg | 0.0180 deg | 0.0055 deg |
+| s11_err, s22_err | 0.005 | 0.00033 | 0.00033 | 0.00030 |
+
+The worst series resistance is the middle bank's MSB in every corner (4.067 ohm reduced against 4.119 ohm at typ), so the netlists at this commit miss the Rs row. The S11 and S22 limit is a vector error of 0.005, which moves the least return loss (14.7 dB against 10 dB) by at most 0.25 dB.
+
 ### Shifter
 
 The gate line comes from a cross-coupled sg13_hv_pmos latch with sg13_hv_nmos pull-downs, an inverter, and a last stage of 16 um (pmos) and 6 um (nmos). The last stage has break-before-make: its pull-up is driven by a NAND and its pull-down by a NOR, each gated by a skewed sense of the other device's gate, so neither output device turns on before the other is off. The channel line comes from a chain of three sg13_hv inverters on vdd, the last 40 and 16 um, so it never carries vddh and leaks little when hot. Neither state draws static current. At slow_cold the latch still flips with its pull-downs at half their size, so it has at least twice the pull-down current that it needs (`make shifter`).
