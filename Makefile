@@ -78,11 +78,11 @@ extracted: $(BANKS_EXTRACTED) $(CHECK_NETLISTS)
 $(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
-# Fingers are joined where their terminals lie within 0.2 ohm (drain, source)
-# and 3 ohm (gate, bulk) under equal finger currents, and a net's step is
-# halved until joining removes at most 0.5 % of that net's resistance: the
-# steps alone took 1.3 % off the middle bank's MSB, and with the share every
-# bit's series resistance at typ is within 0.2 % of Magic's netlist
+# Fingers are joined where their drains and sources lie within 0.2 ohm under
+# equal finger currents, and the step is halved until joining removes at most
+# 0.5 % of the net's own resistance (the option takes a fraction). Gates and
+# bulks within 3 ohm are moved to one node each without a short. The steps
+# alone took 1.3 % off the middle bank's MSB (the reduce_rs row).
 REDUCE_OPTIONS := -share 0.005 -spread 0.2 -control 3
 $(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl Makefile
 	tclsh layout/reduce.tcl $(REDUCE_OPTIONS) $< $@

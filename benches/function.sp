@@ -102,6 +102,7 @@ set num_threads=1
 * read 73.2 deg at a 20 ps ceiling, 71.7 at 10 ps, 71.3 at 5 ps and 71.2 at
 * 4 ps, so at 10 ps it reads about 0.5 deg high.
 save rf_out b0 b1 b2 b3 b4 b5 b6 b7 vss vdd vddh vdd_board vddh_board vddh#branch
+save xdut.g0 xdut.g1 xdut.g2 xdut.g3 xdut.g4 xdut.g5 xdut.g6 xdut.g7
 tran 20p 720n 0 10p
 wrdata function.txt v(rf_out) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
 
@@ -110,6 +111,15 @@ let vdd_droop_mv = 1000*vecmax(abs(v(vdd) - v(vdd_board)))
 let vddh_droop_mv = 1000*vecmax(abs(v(vddh) - v(vddh_board)))
 let vss_bounce_mv = 1000*vecmax(abs(v(vss)))
 print vdd_droop_mv vddh_droop_mv vss_bounce_mv
+
+* Gate lines above on-chip vddh, the kick that switching adds
+let gate_over_worst = -1e9
+foreach k 0 1 2 3 4 5 6 7
+  let over = 1000*vecmax(v(xdut.g{$k}) - v(vddh))
+  echo "g{$k}_over_vddh_mv = $&over"
+  let gate_over_worst = (gate_over_worst + over + abs(gate_over_worst - over))/2
+end
+echo "gate_over_vddh_mv = $&gate_over_worst"
 
 * Charge and peak current from vddh for the midscale step, 63 to 64
 meas tran midscale_charge integ vddh#branch from=615n to=720n

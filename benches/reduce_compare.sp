@@ -2,9 +2,6 @@ Reduced bank netlists against Magic's full ones
 .include $ROOT/build/extracted/bank_end.full.spice
 .include $ROOT/build/extracted/bank_mid.full.spice
 
-* Bank word, one parameter per bit
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
-
 * Banks alone, each through 50 ohm from port 5
 xend_red end_red brg0 brg1 brg2 brg3 brg4 brg5 brg6 brg7 brc0 brc1 brc2 brc3 brc4 brc5 brc6 brc7 0 bank_end
 xmid_red mid_red brg0 brg1 brg2 brg3 brg4 brg5 brg6 brg7 brc0 brc1 brc2 brc3 brc4 brc5 brc6 brc7 0 bank_mid
@@ -32,25 +29,29 @@ vport2 red_out 0 dc 0 ac 1 portnum 2 z0 50
 vport3 full_in 0 dc 0 ac 1 portnum 3 z0 50
 vport4 full_out 0 dc 0 ac 1 portnum 4 z0 50
 
+* Supply levels, read once for the line sources that alter sets
+vhigh high 0 {vddh}
+vlow low 0 {vdd}
+
 * Gate and channel lines, driven through 100 ohm
 * Each line and each pair of banks alone gets lines of its own, so that no
 * circuit couples to another through them.
-vg0 gs0 0 {b0*vddh}
-vg1 gs1 0 {b1*vddh}
-vg2 gs2 0 {b2*vddh}
-vg3 gs3 0 {b3*vddh}
-vg4 gs4 0 {b4*vddh}
-vg5 gs5 0 {b5*vddh}
-vg6 gs6 0 {b6*vddh}
-vg7 gs7 0 {b7*vddh}
-vc0 cs0 0 {(1-b0)*vdd}
-vc1 cs1 0 {(1-b1)*vdd}
-vc2 cs2 0 {(1-b2)*vdd}
-vc3 cs3 0 {(1-b3)*vdd}
-vc4 cs4 0 {(1-b4)*vdd}
-vc5 cs5 0 {(1-b5)*vdd}
-vc6 cs6 0 {(1-b6)*vdd}
-vc7 cs7 0 {(1-b7)*vdd}
+vg0 gs0 0 dc 0
+vg1 gs1 0 dc 0
+vg2 gs2 0 dc 0
+vg3 gs3 0 dc 0
+vg4 gs4 0 dc 0
+vg5 gs5 0 dc 0
+vg6 gs6 0 dc 0
+vg7 gs7 0 dc 0
+vc0 cs0 0 dc 0
+vc1 cs1 0 dc 0
+vc2 cs2 0 dc 0
+vc3 cs3 0 dc 0
+vc4 cs4 0 dc 0
+vc5 cs5 0 dc 0
+vc6 cs6 0 dc 0
+vc7 cs7 0 dc 0
 xfeed_line_red gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7
 + rg0 rg1 rg2 rg3 rg4 rg5 rg6 rg7 rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 feed
 xfeed_line_full gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7
@@ -83,7 +84,17 @@ rc7 cs7 c7 100
 
 .control
 set num_threads=1
+
+* Keep the supply levels in the constant plot, where the loop's vectors live
+op
+let high = v(high)
+let low = v(low)
+set high_volts = "$&high"
+set low_volts = "$&low"
+destroy all
 setplot const
+let high = $high_volts
+let low = $low_volts
 let rs_worst = 0
 let loss_worst = 0
 let phase_worst = 0
@@ -95,9 +106,11 @@ let finite = 1
 foreach state -1 0 1 2 3 4 5 6 7 8
   foreach k 0 1 2 3 4 5 6 7
     let on = ($state eq $k) + ($state eq 8)
-    alterparam b{$k}=$&on
+    let gate = on*high
+    let channel = (1 - on)*low
+    alter vg{$k} dc = $&gate
+    alter vc{$k} dc = $&channel
   end
-  reset
   echo "reduce_compare: state $state"
   sp lin 3 1.8G 2.4G
   set sp_plot = $curplot

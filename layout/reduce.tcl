@@ -684,18 +684,21 @@ proc removal_bound {sets levels inject} {
 # Fingers of one device (same model and size on the same nets) are grouped by
 # the potentials of their terminals under equal finger currents, in steps of
 # the spread limit for drain and source and of the control limit for gate and
-# bulk, and each cluster's terminals are joined. Joining every finger of a
-# device would short the wiring between them, which on a resistive spine
-# drops as much as the fingers themselves, so the step of each net is halved
-# until the bound on the resistance removed from that net is within the share
-# of the net's own resistance. A net's current leaves at its port, or else at
-# the channel terminals of other devices, or, on a gate line, at its bias
-# resistor.
+# bulk. Each cluster's drain and source terminals are joined, and its gates
+# and bulks are moved to one node each without a short. Joining every finger
+# of a device would short the wiring between them, which on a resistive spine
+# drops as much as the fingers themselves, so the step of the drain and
+# source nets is halved until the bound on the resistance removed from that
+# net is within the share of the net's own resistance. A net's current leaves
+# at its port, or else at the channel terminals of other devices, or, on a
+# gate line, at its bias resistor.
 set joined 0
 set clusters 0
 set largest_share 0.0
+set relocated [dict create]
 if {$fingers_joined} {
     set groups [dict create]
+    set finger_names [dict create]
     set channel [dict create]
     set feed [dict create]
     foreach device $devices {
@@ -722,6 +725,7 @@ if {$fingers_joined} {
         set key [list $model [dict remove $parameters ad as pd ps m] \
             {*}[lmap index $order {root [lindex $nodes $index]}]]
         dict lappend groups $key [lmap index $order {lindex $nodes $index}]
+        dict lappend finger_names $key $name
     }
 
     dict for {key fingers_of} $groups {
@@ -776,14 +780,16 @@ if {$fingers_joined} {
                 }]
             }
             set members [dict create]
-            foreach spot $place finger $fingers_of {
+            set member_names [dict create]
+            foreach spot $place finger $fingers_of name [dict get $finger_names $key] {
                 dict lappend members $spot $finger
+                dict lappend member_names $spot $name
             }
             set worst 0.0
             set over {}
             dict for {position entry} $solved {
                 lassign $entry levels weights own
-                if {$own <= 0} {
+                if {$own <= 0 || $position % 2} {
                     continue
                 }
                 set bound [removal_bound [terminal_sets [dict values $members] $position] $levels $weights]
@@ -803,9 +809,12 @@ if {$fingers_joined} {
         # Keep every finger apart where no step was small enough
         if {$worst > $share} {
             set members [dict create]
+            set member_names [dict create]
             set index 0
-            foreach finger $fingers_of {
-                dict set members [incr index] [list $finger]
+            foreach finger $fingers_of name [dict get $finger_names $key] {
+                incr index
+                dict set members $index [list $finger]
+                dict set member_names $index [list $name]
             }
             set worst 0.0
         }
@@ -816,6 +825,33 @@ if {$fingers_joined} {
         dict for {spot cluster} $members {
             foreach position {0 1 2 3} {
                 set nodes [lsort -unique [lmap finger $cluster {find [lindex $finger $position]}]]
+
+                # Move gate and bulk to the node nearest the cluster's mean
+                # potential, without a short, because joining bulk nodes
+                # would short the vss wiring that carries the lower devices'
+                # source current
+                if {$position % 2} {
+                    set keeper [lindex $nodes 0]
+                    if {[dict exists $solved $position]} {
+                        set levels [lindex [dict get $solved $position] 0]
+                        set mean 0.0
+                        foreach node $nodes {
+                            set mean [expr {$mean + [level $levels $node] / [llength $nodes]}]
+                        }
+                        set nearest 1e30
+                        foreach node $nodes {
+                            set distance [expr {abs([level $levels $node] - $mean)}]
+                            if {$distance < $nearest} {
+                                set nearest $distance
+                                set keeper $node
+                            }
+                        }
+                    }
+                    foreach name [dict get $member_names $spot] {
+                        dict set relocated $name $position $keeper
+                    }
+                    continue
+                }
                 set keeper [lindex $nodes 0]
                 foreach node $nodes {
                     if {[dict exists $protected $node]} {
@@ -832,6 +868,24 @@ if {$fingers_joined} {
                 }
             }
         }
+    }
+}
+
+# Gate and bulk nodes that no finger uses any more are free to go
+proc moved {name nodes} {
+    global relocated
+    if {[dict exists $relocated $name]} {
+        dict for {position keeper} [dict get $relocated $name] {
+            lset nodes $position $keeper
+        }
+    }
+    return $nodes
+}
+set terminal [dict create]
+foreach device $devices {
+    lassign $device name nodes
+    foreach node [moved $name $nodes] {
+        dict set terminal [find $node] 1
     }
 }
 
@@ -870,7 +924,7 @@ set others {}
 set fingers 0
 foreach device $devices {
     lassign $device name nodes model parameters
-    set nodes [lmap node $nodes {find $node}]
+    set nodes [lmap node [moved $name $nodes] {find $node}]
     if {![string match "sg13_*mos" $model] || [llength $nodes] != 4} {
         lappend others [list $name $nodes $model $parameters]
         continue
