@@ -80,10 +80,11 @@ $(EXTRACTED)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 
 # Fingers are joined where their drains and sources lie within 0.2 ohm under
 # equal finger currents, and the step is halved until joining removes at most
-# 0.5 % of the net's own resistance (the option takes a fraction). Gates and
-# bulks within 3 ohm are moved to one node each without a short. The steps
-# alone took 1.3 % off the middle bank's MSB (the reduce_rs row).
-REDUCE_OPTIONS := -share 0.005 -spread 0.2 -control 3
+# 2 % of the net's own wiring resistance (the option takes a fraction). Gates
+# and bulks within 3 ohm are moved to one node each without a short. The
+# steps alone took 1.3 % off the middle bank's MSB, and a share of 0.5 % cost
+# every bench about 1.7 times its CPU time (doc/failures.rst, F-39).
+REDUCE_OPTIONS := -share 0.02 -spread 0.2 -control 3
 $(EXTRACTED)/%.reduced.spice: $(EXTRACTED)/%.spice layout/reduce.tcl Makefile
 	tclsh layout/reduce.tcl $(REDUCE_OPTIONS) $< $@
 

@@ -397,3 +397,45 @@ F-36 The resistance extraction takes one vss label as the port
    bonds meet it. The move changed the MSB's path to ground by only 0.002
    ohm, because the plane is wide, but it fixes which point the figures
    refer to.
+
+F-37 The enlarged MIMs closed the carries
+   The plan makes bits 5, 6 and 7 each 1.5 LSB smaller than one LSB plus the
+   bits below, so that every carry overlaps and the map can discard the
+   overlap. F-26 and F-35 enlarged the MIMs of the large bits, and the bit
+   bench on the reduced netlists at slow_hot then gave the end bank
+   overlaps of 0.68, 0.35 and -0.20 LSB at bits 5, 6 and 7, a gap at its
+   MSB, while the middle MSB, stopped at the MIM generator's 30 um side,
+   overlapped by 7.3 LSB and gave range away. No row held the overlap. The
+   end bank's bits 5 to 7 were cut to 10.76, 15.17 and 21.28 um and the
+   middle MSB drawn as two plates of 21.535 um side by side under the feed,
+   which gives 1.50, 1.59 and 1.61 LSB (end) and 1.09, 0.74 and 1.29 LSB
+   (middle) at slow_hot before the last 0.015 um cut of the middle MSB. A
+   step of the MIM side moves a large bit's step about 1.3 times as much in
+   relative terms, because Coff stays while the on capacitance follows Ct,
+   so the first cut, sized for a 0.6 ratio, overshot by a factor of two.
+   The bit bench now prints each bank's and the line's overlaps, and the
+   line's least overlap is a row at every corner (carry_overlap).
+
+F-38 The two-plate MSB left 35 um of the vss plane without a slot
+   With the middle MSB's plates 8 um shorter than the single plate, its grid
+   moved up and its keep-out blocked the slot lattice's row at 56 um, so the
+   TopMetal2 plane ran solid from 32.5 to 68 um under the grid and KLayout
+   reported Slt.c. A lattice slot that a keep-out blocks now moves down by
+   up to 9 um before it is given up.
+
+F-39 Joining fingers by a share of each net's resistance tripled the devices
+   The first share limit held the middle MSB's series resistance within
+   0.15 % of Magic's netlist at typ (bit bench), but it halved the steps of
+   every terminal net, gate and bulk too, and the middle bank came out with
+   308 devices instead of 97. A nominal trim run took 72 s of CPU instead of
+   36 s, which would have taken CI past 120 minutes on 2 cores. Limiting the
+   drain and source nets alone gave 190 devices, and took the middle MSB
+   0.70 % low on the bit bench whether the gates and bulks were joined
+   within a 5 % share or moved without a short. The finer gate and bulk
+   steps had also split the drain and source clusters, and the bound, which
+   assumes equal currents in the fingers, does not see all that joining
+   takes from the bit's RF path. Gates and bulks are now moved to one node
+   of their cluster each, which shorts no vss wiring, and the share holds on
+   the drain and source nets. The middle MSB then reads 0.44 % low on the
+   reduce_compare bench at typ, inside its 1 % row, and a nominal trim run
+   takes about 48 s.
