@@ -51,12 +51,14 @@ Every figure below names its source:
 - **model** figures come from the real-number model, whose parameters come
   from block runs on the extracted banks at the same corner.
 
-Unless a table says otherwise, figures come from `signoff run` on every
-configuration at commit 584f992, whose rows a CI run on a clean clone of a
-later commit with the same circuits repeated (README, Run times). A table
-that still comes from the drawing before the banks were redrawn for their
-RF current says so. That drawing was extracted with capacitance alone, and
-its figures do not hold for the banks as drawn now (doc/failures.rst, F-34).
+Unless a table says otherwise, figures come from the CI run of commit
+556ff80 on a clean clone, in which every configuration ended SIGNOFF PASS
+(README, Run times). A table that still comes from an earlier drawing says
+so, with the commit of its run. The banks of commit 584f992 had the same
+rails but a longer middle MSB of one plate, larger bits 5 to 7 in the end
+bank and the gate lines grouped side by side. The drawing before that was
+extracted with capacitance alone, and its figures do not hold for the banks
+as drawn now (doc/failures.rst, F-34).
 
 Pins
 ----
@@ -147,10 +149,10 @@ fast_cold (ff, bcs, 1.32 V, 3.6 V, -40 C).
 Electrical characteristics
 --------------------------
 
-Extracted banks with wiring resistance (the reduced netlists, held within 0.02
-deg of Magic's own, see the README), `signoff run` of commit 584f992. The step
-rows hold over 20 mismatch samples at each corner, each with its own trim
-table.
+Extracted banks with wiring resistance (the reduced netlists, held against
+Magic's own by rows at every corner, see the README), CI run of commit
+556ff80. The step rows hold over 20 mismatch samples at each corner, each
+with its own trim table.
 
 .. list-table::
    :header-rows: 1
@@ -163,64 +165,64 @@ table.
      - fast_cold
    * - Phase range at 1.8 GHz (deg)
      - at least 45
-     - 52.5
-     - 56.3
-     - 57.3
-     - 47.8
+     - 52.2
+     - 55.9
+     - 57.0
+     - 47.6
    * - Phase range at 2.1 and 2.4 GHz (deg)
      -
-     - 64.7, 78.7
-     - 69.2, 83.9
-     - 71.4, 87.6
-     - 58.7, 71.2
+     - 64.2, 78.3
+     - 68.7, 83.2
+     - 70.9, 87.3
+     - 58.4, 70.9
    * - Largest step after the map, 2.1 GHz (deg)
      - at most 0.9
-     - 0.653
-     - 0.697
-     - 0.712
-     - 0.585
+     - 0.640
+     - 0.690
+     - 0.706
+     - 0.577
    * - Same, 20 mismatch samples (deg)
      - at most 0.9
-     - 0.645 to 0.656
-     - 0.693 to 0.704
-     - 0.709 to 0.718
-     - 0.582 to 0.590
+     - 0.638 to 0.647
+     - 0.684 to 0.696
+     - 0.698 to 0.711
+     - 0.573 to 0.583
    * - Largest step of the reset table, before the map (deg)
      -
-     - 0.695
+     - 0.696
      - 0.751
-     - 0.767
-     - 0.626
+     - 0.768
+     - 0.627
    * - Worst insertion loss at 2.4 GHz (dB)
      - at most 4.5
-     - 2.47
-     - 3.98
-     - 2.43
-     - 1.62
+     - 2.46
+     - 4.03
+     - 2.38
+     - 1.60
    * - Least return loss, both ports, 1.8 to 2.4 GHz (dB)
      - at least 10
-     - 14.9
-     - 15.1
-     - 14.8
-     - 14.7
+     - 14.2
+     - 14.6
+     - 14.1
+     - 14.0
    * - Loss spread over all states, 2.4 GHz (dB)
      - 1.5, stretch
      - 1.79
-     - 3.12
-     - 1.89
-     - 1.06
+     - 3.16
+     - 1.84
+     - 1.03
    * - Settling error 500 ns after 0x7F to 0x80 and back (%)
      - at most 1
-     - 0.0019
-     - 0.0045
-     - 0.099
+     - 0.0018
+     - 0.0046
+     - 0.094
      - 0.00012
    * - Slowest gate or channel node to 1 % (ns)
      -
-     - 226
-     - 246
-     - 343
-     - 183
+     - 225
+     - 245
+     - 341
+     - 182
 
 IIP3 (two tones at 2.1 GHz, 0 dBm per tone, extracted banks, same run):
 
@@ -241,10 +243,10 @@ IIP3 (two tones at 2.1 GHz, 0 dBm per tone, extracted banks, same run):
      - 42.7
    * - IIP3, every bit on (dBm)
      - at least 20 (stretch 30)
-     - 55.1
-     - 49.5
-     - 51.7
-     - 60.1
+     - 55.3
+     - 49.7
+     - 51.9
+     - 60.2
 
 The loss spread is a stretch figure and is missed at every corner but
 fast_cold, where the switches' on-resistance and the wiring's are lowest.
@@ -253,7 +255,7 @@ Curves
 ~~~~~~
 
 Phase lag from bank word 0 and insertion loss against the bank word, at 1.8,
-2.1 and 2.4 GHz (extracted banks, typ, `signoff run` of commit 584f992):
+2.1 and 2.4 GHz (extracted banks, typ, CI run of commit 556ff80):
 
 .. image:: plots/phase_loss.png
    :alt: phase and loss against bank word
@@ -268,11 +270,10 @@ Steps at 2.1 GHz
 
 The reset table maps phase word p to bank word {p, p[6]}. It works at once
 after reset, with steps up to 0.77 deg at slow_cold, because the carries of
-bits 5 to 7 overlap. At the midscale carry (words 63 to 64) the reset table
-steps back by about 0.13 deg, because the middle bank's MSB is 6.5 LSB
-smaller than the bits below it together. The trimmed table picks 128 of the
-256 bank states with the phase rising, so the largest step falls to the
-figures above (extracted banks, typ, same run):
+bits 5 to 7 overlap by 1.2 to 1.8 LSB of the line (README, Bank cells), so
+every reset step is positive. The trimmed table picks 128 of the 256 bank
+states with the phase rising, so the largest step falls to the figures above
+(extracted banks, typ, same run):
 
 .. image:: plots/steps.png
    :alt: steps before and after the map
@@ -286,7 +287,7 @@ gate, so for a short time after a change the bank holds more capacitance than
 either end state. The whole-circuit run (function bench: the map in Icarus
 through ngspice's d_cosim, kit buffers, shifters and extracted banks, with the
 package) gives the largest swing of the cycle-by-cycle phase beyond its settled
-end values at each transition (`signoff run` of commit 584f992):
+end values at each transition (CI run of commit 556ff80):
 
 .. list-table::
    :header-rows: 1
@@ -297,30 +298,30 @@ end values at each transition (`signoff run` of commit 584f992):
      - slow_cold
      - fast_cold
    * - 0 to 127
-     - 5.0 deg
+     - 4.3 deg
      - 1.6 deg
-     - 0.4 deg
-     - 4.5 deg
+     - 0.7 deg
+     - 4.6 deg
    * - 127 to 0
-     - 0.07 deg
-     - 0.06 deg
-     - 0.04 deg
-     - 0.28 deg
+     - 0.09 deg
+     - 0.05 deg
+     - 0.03 deg
+     - 0.32 deg
    * - 0 to 85
-     - 3.7 deg
-     - 1.7 deg
+     - 3.6 deg
+     - 1.6 deg
      - 2.9 deg
-     - 5.5 deg
+     - 5.6 deg
    * - 85 to 63
-     - 19.6 deg
      - 19.2 deg
-     - 21.7 deg
-     - 18.2 deg
+     - 18.9 deg
+     - 21.3 deg
+     - 17.9 deg
    * - 63 to 64, midscale
-     - 26.8 deg
-     - 24.4 deg
-     - 29.7 deg
-     - 26.3 deg
+     - 26.6 deg
+     - 24.2 deg
+     - 29.5 deg
+     - 26.1 deg
 
 The same run holds the whole circuit's span and its middle words:
 
@@ -335,16 +336,16 @@ The same run holds the whole circuit's span and its middle words:
      - fast_cold
    * - Span at 2.1 GHz, phase words 0 to 127 (deg)
      - at least 45
-     - 68.9
-     - 73.6
-     - 75.6
-     - 62.9
+     - 68.5
+     - 73.0
+     - 75.1
+     - 62.6
    * - Phase words 85, 63 and 64 against the line's shape (% of span)
      - at most 5
-     - 0.70
-     - 0.84
-     - 0.82
-     - 0.63
+     - 0.24
+     - 0.46
+     - 0.49
+     - 0.19
    * - Bank words on b0 to b7 that differ from the reset table
      - 0
      - 0
@@ -357,8 +358,8 @@ finer steps showed on the earlier drawing.
 
 The midscale step swings furthest, because the bits that turn on (0 and 7)
 close before the six that turn off have opened. A control loop that steps the
-phase word should allow for this, or step through the table one entry at a
-time.
+phase word should allow for this. Stepping one entry at a time does not avoid
+it, because words 63 and 64 are neighbouring entries.
 
 Supply current while switching, from the same run. The package is one bond
 wire of 1 nH and 0.1 ohm on vdd and on vddh, two in parallel on vss, with 100
@@ -378,24 +379,50 @@ pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
      - 29.7 pC
      - 37.5 pC
    * - Peak current from vddh, midscale step
-     - 8.6 mA
-     - 5.9 mA
-     - 6.0 mA
-     - 13.0 mA
+     - 9.0 mA
+     - 6.2 mA
+     - 6.4 mA
+     - 13.3 mA
    * - Ground bounce on vss, whole run
-     - 19.8 mV
-     - 17.7 mV
-     - 15.5 mV
-     - 23.6 mV
+     - 20.4 mV
+     - 20.2 mV
+     - 17.9 mV
+     - 24.8 mV
    * - Droop of vdd and of vddh
-     - 21.8, 24.4 mV
-     - 21.1, 24.0 mV
-     - 17.2, 17.9 mV
-     - 25.7, 32.2 mV
+     - 24.7, 27.6 mV
+     - 23.6, 27.1 mV
+     - 19.2, 22.7 mV
+     - 28.8, 33.9 mV
+
+While the lines switch, a gate line that is held high rises above the
+on-chip vddh. The banks run a vss track between every two control lines, so
+a gate line no longer sits beside another one that swings 3.6 V (on the
+drawing of commit 584f992, with the gate lines side by side, the worst line
+rose 211 mV above vddh at fast_cold). The same run gives the largest rise of
+any gate line, measured at the shifter's output, over the whole run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Largest rise of a gate line above on-chip vddh
+     - 74 mV
+     - 62 mV
+     - 74 mV
+     - 88 mV
+
+Every gate line rises by about the same amount (80 to 88 mV at fast_cold),
+which points to a cause common to all the lines rather than a neighbour. Its
+cause has not been traced yet. The keeper and the slowed turn-on edge that
+are to hold the rise within 20 mV are not built yet.
 
 The vss bond wires carry the banks' RF return current as well, so they sit in
-series with every shunt arm and add to the span (68.9 deg at typ with two
-wires, against 64.7 deg on an ideal ground). You must trim the part in the
+series with every shunt arm and add to the span (68.5 deg at typ with two
+wires, against 64.2 deg on an ideal ground). You must trim the part in the
 package it works in, and give vss as many bond wires as the package allows.
 
 S-parameters in the package
@@ -407,7 +434,7 @@ the 256-state S-parameter sweep with the package above, the ports and the bank
 word referenced to the board, and the vss lead's inductance as its parameter
 ``lgnd`` (0.5 nH by default, 0.05 ohm in series). Extracted banks with
 wiring resistance, ``make package`` run once from a tree whose circuits and
-netlists are those of commit 584f992:
+netlists are those of commit 556ff80:
 
 .. list-table::
    :header-rows: 1
@@ -418,39 +445,41 @@ netlists are those of commit 584f992:
      - slow_cold
      - fast_cold
    * - Phase range at 1.8 GHz (deg)
-     - 56.0
-     - 60.1
-     - 60.9
-     - 51.2
+     - 55.7
+     - 59.6
+     - 60.5
+     - 51.0
    * - Worst insertion loss at 2.4 GHz (dB)
-     - 2.47
-     - 3.87
+     - 2.51
+     - 3.96
      - 2.38
-     - 1.71
+     - 1.72
    * - Least return loss, both ports, 1.8 to 2.4 GHz (dB)
+     - 11.3
      - 11.8
-     - 12.2
-     - 11.6
-     - 11.5
+     - 11.1
+     - 11.0
    * - Loss spread over all states (dB)
-     - 1.81
-     - 2.99
+     - 1.85
+     - 3.07
      - 1.84
-     - 1.17
+     - 1.18
    * - Largest vss inductance that meets the return loss and range rows (nH)
-     - 3.63
-     - above 6
-     - 2.34
-     - 2.17
+     - 1.79
+     - 5.86
+     - 1.30
+     - 1.30
 
 The return loss falls by about 3 dB against an ideal ground, while the range
 only grows with the lead's inductance, so the return loss sets the largest
 inductance at every corner. The sweep steps the lead by 0.25 nH up to 2 nH and
 more coarsely above, and the largest inductance is interpolated linearly
-between the two swept points around the 10 dB crossing. At slow_hot the
-return loss is still 10.32 dB at 6 nH, the largest point swept. You must keep
-the vss lead below 2.1 nH, counting the bond wires and the package together.
-Two bond wires in parallel (0.5 nH) meet this with a margin of four.
+between the two swept points around the 10 dB crossing. You must keep the
+vss lead below 1.3 nH, counting the bond wires and the package together.
+Two bond wires in parallel (0.5 nH) meet this with a margin of 2.6. On the
+drawing of commit 584f992 the limit was 2.17 nH: the shields between the
+control lines, the larger middle MSB and the smaller end-bank bits moved the
+least return loss in the package at fast_cold from 11.5 to 11.0 dB.
 
 Supplies and power-up
 ---------------------
@@ -459,7 +488,7 @@ Bring vdd up first and take vddh down first. If vddh comes up while vdd is
 absent, a power-on clear in the vddh domain (a cap_cmim on each side of each
 shifter's latch) sets every gate line high. With the channel lines at 0 this
 is the on state, in which no junction is forward biased and no current flows.
-Power-sequence bench, schematic shifters, CI run of commit 372d3e0:
+Power-sequence bench, schematic shifters, CI run of commit 556ff80:
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +542,7 @@ With codes static and the clock running at 50 MHz, the current from both
 supplies is the transistors' leakage and the map's clock gates. The map's
 share comes from its routed netlist, with its clock tree and extracted wire
 capacitance, at the typical Liberty (OpenROAD's power report through
-flow/map_power.tcl, `signoff run` of commit 584f992):
+flow/map_power.tcl, CI run of commit 556ff80):
 
 .. list-table::
    :header-rows: 1
@@ -531,7 +560,7 @@ flow/map_power.tcl, `signoff run` of commit 584f992):
 
 The transistor part at every corner (quiescent bench, extracted banks, run
 once with `make quiescent` from a tree whose circuits and netlists are those
-of commit 584f992, and the crossing from `make crossings`):
+of commit 556ff80, and the crossing from `make crossings`):
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +588,7 @@ An off stack holds the RF swing of its node across two devices, with its
 channel nodes reverse biased by vdd. As the drive rises, the lowest channel
 node of the port-end bank falls until its junction to the substrate conducts.
 Two tones at 6 and 8 dBm per tone, extracted banks (`make onset`, run once
-from a tree whose circuits and netlists are those of commit 584f992):
+from a tree whose circuits and netlists are those of commit 556ff80):
 
 .. list-table::
    :header-rows: 1
@@ -570,15 +599,15 @@ from a tree whose circuits and netlists are those of commit 584f992):
      - slow_cold
      - fast_cold
    * - Off stack, lowest channel node at 6 dBm per tone
-     - 0.215 V
-     - 0.107 V
-     - 0.098 V
-     - 0.325 V
+     - 0.216 V
+     - 0.108 V
+     - 0.099 V
+     - 0.326 V
    * - Same, at 8 dBm per tone
-     - -0.036 V
-     - -0.140 V
-     - -0.153 V
-     - 0.071 V
+     - -0.034 V
+     - -0.139 V
+     - -0.152 V
+     - 0.073 V
    * - Drive at which it first falls below ground (interpolated)
      - 7.7 dBm
      - 6.9 dBm
@@ -590,8 +619,8 @@ from a tree whose circuits and netlists are those of commit 584f992):
      - above 8 dBm
      - above 8 dBm
    * - On stack, lowest channel node at 8 dBm per tone
-     - -0.126 V
-     - -0.194 V
+     - -0.127 V
+     - -0.197 V
      - -0.122 V
      - -0.087 V
 
@@ -605,7 +634,7 @@ devices are 3.3 V devices, and the kit's documents on this machine give no
 absolute maximum that could be read; the held value is the top of the vddh
 range. An off stack holds at most 1.43 V drain to source on its lower device
 at fast_cold, and its channel nodes stay at least 0.59 V above ground at
-slow_cold (iip3 bench, `signoff run` of commit 584f992).
+slow_cold (iip3 bench, CI run of commit 556ff80).
 
 The third-order slope was checked between -10 and 0 dBm per tone at typ
 (`make iip3slope`, on the schematic banks before they were drawn): the all-on
@@ -624,7 +653,7 @@ three gates see the clock. Reset loads the table with the linear map and
 clears the bank word.
 
 Through the kit's stock OpenROAD flow at 50 MHz with a 5 % derate
-(flow/map_flow.tcl, `signoff run` of commit 584f992):
+(flow/map_flow.tcl, CI run of commit 556ff80):
 
 .. list-table::
    :header-rows: 1
@@ -675,12 +704,12 @@ Area
      - Size
      - Source
    * - bank_end (two instances)
-     - 36,142 um2
-     - 245.0 x 147.5 um
+     - 39,502 um2
+     - 245.0 x 161.2 um
      - drawn
    * - bank_mid
-     - 48,521 um2
-     - 297.6 x 163.6 um
+     - 50,168 um2
+     - 297.6 x 168.6 um
      - drawn
    * - vernier_map
      - 200,397 um2 core
@@ -719,8 +748,8 @@ between them.
                          .return_out_db(rl_out));
 
 Run it with `+model_params=FILE`. Against the transistors over the 128 trim
-table entries at 2.1 GHz (model bench, `signoff run` of commit 584f992,
-extracted banks):
+table entries at 2.1 GHz (model bench, CI run of commit 556ff80, extracted
+banks):
 
 .. list-table::
    :header-rows: 1
@@ -733,28 +762,28 @@ extracted banks):
      - fast_cold
    * - RMS phase error (deg)
      - at most 0.3
-     - 0.0042
+     - 0.0032
      - 0.0071
-     - 0.0045
-     - 0.0027
+     - 0.0025
+     - 0.0019
    * - Largest phase error (deg)
      -
-     - 0.011
+     - 0.0079
      - 0.019
-     - 0.012
-     - 0.0069
+     - 0.0067
+     - 0.0037
    * - Largest loss error (dB)
      -
-     - 0.0054
+     - 0.0040
      - 0.0060
-     - 0.0067
-     - 0.0045
+     - 0.0038
+     - 0.0026
    * - Model's largest step along the table (deg)
      -
-     - 0.653
-     - 0.697
-     - 0.712
-     - 0.585
+     - 0.640
+     - 0.690
+     - 0.705
+     - 0.576
 
 The error is larger than on the capacitance-only banks (0.0010 to 0.0017 deg
 RMS). The model adds each bit's change from the all-off state on its own,

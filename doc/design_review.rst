@@ -255,21 +255,98 @@ now covers it.
      - The gate and channel lines ran on a 1 um pitch with every gate line
        beside a channel line (16 to 19 fF of coupling per bank), and a
        channel edge kicked a floating gate line to 3.707 V at fast_cold.
-     - The gate lines and the channel lines are grouped, with a vss track
-       between the groups, so that no channel line runs beside a gate line
-       in the banks. The keeper on g during the driver's dead time is not
-       built yet.
-     - lvs of both banks (the shield is vss). The gate row on the switching
-       transient is not built yet.
+     - A vss track runs between every two control lines in the banks
+       (DR-49). The keeper on g during the driver's dead time is not built
+       yet.
+     - lvs of both banks (the shields are vss), and each gate line's peak
+       above on-chip vddh printed by the function bench at every corner. The
+       gate row on the switching transient is not built yet.
    * - DR-40
      - major (plan)
      - On Magic's full resistance netlists the transient benches would have
        added about 17,000 CPU s, past 120 minutes on 2 cores, and four bank
        states do not test the bits that set the step.
      - Every vernier bench runs on netlists reduced by layout/reduce.tcl
-       (fingers joined within 0.2 and 3 ohm, internal nodes eliminated
-       exactly), which the reduce_check bench holds against Magic's netlists
-       on words 0 and 255 and each bit alone. The sweeps, settling and IIP3
-       decks factor with KLU. The map is routed before the sign-off starts.
-     - ``make reduce_check`` at typ and slow_hot (within 0.05 dB, 0.02 deg
-       and 5 % of settling time), and CI's CPU time in the README.
+       (internal nodes eliminated exactly, fingers joined as DR-45 sets),
+       which the reduce_compare rows hold against Magic's netlists on words
+       0 and 255 and each bit alone. The sweeps, settling and IIP3 decks
+       factor with KLU. The map is routed before the sign-off starts.
+     - reduce_compare rows at every corner (DR-45), ``make reduce_check`` at
+       typ and slow_hot for the settling times, and CI's CPU time in the
+       README.
+
+Review of the redrawn banks
+---------------------------
+
+The banks redrawn for their RF current were read again with their reduced
+netlists and the switching waveforms, and the rows were run on Magic's full
+netlists over all 256 states at every corner. Each finding below gives the
+failing case, the fix and the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-45
+     - major
+     - The reduced netlists were held only by a make target. Joining fingers
+       within a fixed 0.2 ohm step took 1.3 % off the middle MSB's series
+       resistance (4.051 against 4.104 ohm), and joining every finger still
+       passed CI while it took 0.33 ohm off the middle bank's bit 2.
+     - Finger joining on the drain and source nets stops where a bound from
+       the script's DC solve reaches 2 % of the net's own wiring resistance,
+       and gates and bulks are moved to one node of their cluster without a
+       short (doc/failures.rst, F-39). The reduce_compare bench compares
+       each bit's series resistance on each bank alone and the line's S21,
+       S11 and S22 on words 0, 255 and each bit alone, reduced against
+       Magic's netlists.
+     - Rows reduce_rs (1 %), reduce_loss (0.05 dB), reduce_phase (0.02
+       deg), reduce_s11 and reduce_s22 (0.005) at every corner, and the
+       planted fault reduce_share_percent, which the reduce_rs row catches.
+   * - DR-46
+     - minor
+     - The README's bit table came from the reduced netlists, which read the
+       middle MSB's wiring as 0.56 ohm where Magic's netlist reads about
+       0.61 ohm, and its element counts and the middle bank's height differed
+       from what make printed.
+     - The bit table is taken from Magic's full netlists, against the same
+       drawing extracted with capacitance alone, and every figure names the
+       run that made it.
+     - Reading of the README against the runs it names.
+   * - DR-47
+     - major
+     - Magic's wiring resistors keep their 25 C value at 125 C, where the
+       coils carry 3.5e-3 per K. Scaling the wiring by 1.35 at slow_hot
+       raised the worst loss at 2.4 GHz from 3.983 to 4.040 dB.
+     - The reduced netlists and the full ones that reduce_compare reads give
+       every wiring resistor a model with tnom 25 C and the coils'
+       coefficient, an assumption stated beside it.
+     - Every vernier row. At slow_hot the worst loss at 2.4 GHz is
+       4.032 dB against 3.975 dB with plain wiring.
+   * - DR-48
+     - major
+     - The enlarged MIMs closed the carries: the end bank's bits 5 to 7
+       overlapped by 0.68, 0.35 and -0.20 LSB at slow_hot, and the middle MSB,
+       stopped at the MIM generator's 30 um side, by 7.3 LSB.
+     - The end bank's bits 5 to 7 were cut back to the plan's 1.5 LSB at
+       slow_hot, and the middle MSB is two plates centred under the feed at
+       its full weight (doc/failures.rst, F-37).
+     - Row carry_overlap: the line's least overlap at bits 5 to 7, at least
+       1 LSB at every corner (1.17 LSB at slow_hot, bit 6).
+   * - DR-49
+     - major
+     - The eight gate lines ran side by side, so a gate line that stays on
+       between two that rise was kicked to 3.79 V at fast_cold, 211 mV above
+       on-chip vddh.
+     - A vss track runs between every two control lines of the banks, 31
+       tracks in all. The keeper and the slowed turn-on edge are not built
+       yet.
+     - The function bench prints each gate line's peak above on-chip vddh at
+       every corner (88 mV at most at fast_cold). The gate row
+       comes with the keeper.
+

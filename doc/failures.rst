@@ -407,14 +407,15 @@ F-37 The enlarged MIMs closed the carries
    MSB, while the middle MSB, stopped at the MIM generator's 30 um side,
    overlapped by 7.3 LSB and gave range away. No row held the overlap. The
    end bank's bits 5 to 7 were cut to 10.76, 15.17 and 21.28 um and the
-   middle MSB drawn as two plates of 21.535 um side by side under the feed,
-   which gives 1.50, 1.59 and 1.61 LSB (end) and 1.09, 0.74 and 1.29 LSB
-   (middle) at slow_hot before the last 0.015 um cut of the middle MSB. A
-   step of the MIM side moves a large bit's step about 1.3 times as much in
-   relative terms, because Coff stays while the on capacitance follows Ct,
-   so the first cut, sized for a 0.6 ratio, overshot by a factor of two.
-   The bit bench now prints each bank's and the line's overlaps, and the
-   line's least overlap is a row at every corner (carry_overlap).
+   middle MSB drawn as two plates side by side under the feed. With plates
+   of 21.55 um that gave 1.50, 1.59 and 1.61 LSB (end) and 1.09, 0.74 and
+   1.29 LSB (middle) at slow_hot, and plates of 21.535 um then brought the
+   middle MSB to 1.57 LSB (CI run of commit 556ff80). A change of MIM area
+   moves a large bit's step about 1.3 times as much in relative terms,
+   because Coff stays while the on capacitance follows Ct, so the first cut,
+   sized for a ratio of 0.6, overshot by a factor of two. The bit bench now
+   prints each bank's and the line's overlaps, and the line's least overlap
+   is a row at every corner (carry_overlap).
 
 F-38 The two-plate MSB left 35 um of the vss plane without a slot
    With the middle MSB's plates 8 um shorter than the single plate, its grid
@@ -424,18 +425,31 @@ F-38 The two-plate MSB left 35 um of the vss plane without a slot
    up to 9 um before it is given up.
 
 F-39 Joining fingers by a share of each net's resistance tripled the devices
-   The first share limit held the middle MSB's series resistance within
-   0.15 % of Magic's netlist at typ (bit bench), but it halved the steps of
-   every terminal net, gate and bulk too, and the middle bank came out with
-   308 devices instead of 97. A nominal trim run took 72 s of CPU instead of
-   36 s, which would have taken CI past 120 minutes on 2 cores. Limiting the
-   drain and source nets alone gave 190 devices, and took the middle MSB
-   0.70 % low on the bit bench whether the gates and bulks were joined
-   within a 5 % share or moved without a short. The finer gate and bulk
-   steps had also split the drain and source clusters, and the bound, which
-   assumes equal currents in the fingers, does not see all that joining
-   takes from the bit's RF path. Gates and bulks are now moved to one node
-   of their cluster each, which shorts no vss wiring, and the share holds on
-   the drain and source nets. The middle MSB then reads 0.44 % low on the
-   reduce_compare bench at typ, inside its 1 % row, and a nominal trim run
-   takes about 48 s.
+   The first share limit, 0.5 % of each terminal net's own resistance,
+   halved the steps of gate and bulk nets as well as drain and source, and
+   the middle bank came out with 308 devices instead of 97, so a nominal
+   trim run took 72 s of CPU instead of 36 s. Limiting the drain and source
+   nets alone, with gates and bulks moved to one node of their cluster
+   without a short, gave 190 devices and held every bit's series resistance
+   within 0.16 % of Magic's netlist (reduce_compare, CI run of commit
+   3398daf on six cores), but that run still took 13,704 s of CPU against
+   8,830 s before: the function bench took 1,170 s a corner instead of 700 s,
+   and the trim runs 51 s instead of 27 s. The same commit's CI run held to
+   two cores had finished only the trim and sparams benches and part of
+   iip3 after 60 minutes and was stopped, because it could not have ended
+   inside 120 minutes. On the same extraction, reduce_compare at typ gave
+   the middle MSB 0.15 %, 0.38 % and 0.60 % low with shares of 2 %, 5 % and
+   10 % on the drain and source nets, against 0.14 % at 0.5 %, and a nominal
+   trim run took 39.9, 37.0 and 35.4 s. The share is now 2 %.
+
+F-40 Two extractions of the same drawing differ
+   Magic's resistance extraction does not split the rf net into the same
+   pieces on every run: two runs of `signoff extract` on one GDS named the
+   MIMs' rf nodes differently and gave netlists that still differ once the
+   node names are set aside, and the middle MSB read 4.095 ohm on
+   one and 4.106 ohm on the other (reduce_compare, typ). The reduced
+   netlists are always made from the extraction of the same build, so the
+   reduce_compare rows compare like with like, but a figure can move by
+   about 0.3 % between two builds of one commit. The reduction's own error
+   moves with it: the two CI runs of commit 556ff80 read reduce_rs at 0.15 %
+   and 0.46 % at typ, while every other row agreed to the printed digit.

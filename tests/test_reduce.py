@@ -75,14 +75,15 @@ def test_fingers_merge_with_oriented_areas(network):
     assert number(settings["as"]) == pytest.approx(1e-12)
 
 
+@pytest.mark.parametrize("options", [[], ["-rename", "renamed"]])
 @pytest.mark.parametrize("case, message", [
     ("reduce_no_ends.spice", "no .ends line"),
     ("reduce_bad_value.spice", "unparsed value '10xyz'"),
     ("reduce_no_subckt.spice", "outside the subcircuit"),
 ])
-def test_garbled_netlist_fails(tmp_path, case, message):
+def test_garbled_netlist_fails(tmp_path, case, message, options):
     target = tmp_path / "out.spice"
-    result = reduce(CASES / case, target)
+    result = reduce(CASES / case, target, *options)
     print(result.stderr.strip())
     assert result.returncode != 0
     assert message in result.stderr
@@ -149,17 +150,3 @@ def test_rename_keeps_values(tmp_path):
     assert ".model wiring r tnom=25 tc1=3.5e-3" in lines
     expected = [line + " wiring" for line in source.read_text().splitlines() if line.startswith("R")]
     assert [line for line in lines if line.startswith("R")] == expected
-
-
-@pytest.mark.parametrize("case, message", [
-    ("reduce_no_ends.spice", "no .ends line"),
-    ("reduce_bad_value.spice", "unparsed value '10xyz'"),
-    ("reduce_no_subckt.spice", "outside the subcircuit"),
-])
-def test_rename_refuses_garbled_netlist(tmp_path, case, message):
-    target = tmp_path / "out.spice"
-    result = reduce(CASES / case, target, "-rename", "renamed")
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert not target.exists()
