@@ -9,7 +9,8 @@ vbit bit 0 pwl(0 0 31u 0 31.0002u {vdd} 34u {vdd} 34.0002u 0)
 xbuf d bit vdd 0 sg13g2_buf_2
 
 * Shifter into the MSB load
-xshift d g c vdd vddh 0 shifter
+xshift d g c vdd vddh 0 g_rise shifter
+xshift_rise g_rise g 0 rhigh w=0.5e-6 l=2.4u m=3 b=0
 xgload g 0 gate_line r_len=6.1u
 xcload c 0 channel_line r_len=7.63u
 

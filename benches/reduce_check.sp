@@ -44,54 +44,54 @@ rfull7 n7 fb7 1k
 
 * Shifter guesses from each bit, held on the first iteration only (F-32)
 .include $ROOT/benches/word_guess.spice
-xguess_red0 n0 0 xred.xshift0.db xred.xshift0.cb xred.xshift0.x xred.xshift0.xb xred.xshift0.y1
-+ xred.xshift0.pull_up xred.xshift0.pull_up_stack xred.xshift0.pull_down xred.xshift0.pull_down_stack
-+ xred.xshift0.up_on xred.xshift0.down_off xred.g0 xred.c0 word_guess_bit
-xguess_red1 n1 0 xred.xshift1.db xred.xshift1.cb xred.xshift1.x xred.xshift1.xb xred.xshift1.y1
-+ xred.xshift1.pull_up xred.xshift1.pull_up_stack xred.xshift1.pull_down xred.xshift1.pull_down_stack
-+ xred.xshift1.up_on xred.xshift1.down_off xred.g1 xred.c1 word_guess_bit
-xguess_red2 n2 0 xred.xshift2.db xred.xshift2.cb xred.xshift2.x xred.xshift2.xb xred.xshift2.y1
-+ xred.xshift2.pull_up xred.xshift2.pull_up_stack xred.xshift2.pull_down xred.xshift2.pull_down_stack
-+ xred.xshift2.up_on xred.xshift2.down_off xred.g2 xred.c2 word_guess_bit
-xguess_red3 n3 0 xred.xshift3.db xred.xshift3.cb xred.xshift3.x xred.xshift3.xb xred.xshift3.y1
-+ xred.xshift3.pull_up xred.xshift3.pull_up_stack xred.xshift3.pull_down xred.xshift3.pull_down_stack
-+ xred.xshift3.up_on xred.xshift3.down_off xred.g3 xred.c3 word_guess_bit
-xguess_red4 n4 0 xred.xshift4.db xred.xshift4.cb xred.xshift4.x xred.xshift4.xb xred.xshift4.y1
-+ xred.xshift4.pull_up xred.xshift4.pull_up_stack xred.xshift4.pull_down xred.xshift4.pull_down_stack
-+ xred.xshift4.up_on xred.xshift4.down_off xred.g4 xred.c4 word_guess_bit
-xguess_red5 n5 0 xred.xshift5.db xred.xshift5.cb xred.xshift5.x xred.xshift5.xb xred.xshift5.y1
-+ xred.xshift5.pull_up xred.xshift5.pull_up_stack xred.xshift5.pull_down xred.xshift5.pull_down_stack
-+ xred.xshift5.up_on xred.xshift5.down_off xred.g5 xred.c5 word_guess_bit
-xguess_red6 n6 0 xred.xshift6.db xred.xshift6.cb xred.xshift6.x xred.xshift6.xb xred.xshift6.y1
-+ xred.xshift6.pull_up xred.xshift6.pull_up_stack xred.xshift6.pull_down xred.xshift6.pull_down_stack
-+ xred.xshift6.up_on xred.xshift6.down_off xred.g6 xred.c6 word_guess_bit
-xguess_red7 n7 0 xred.xshift7.db xred.xshift7.cb xred.xshift7.x xred.xshift7.xb xred.xshift7.y1
-+ xred.xshift7.pull_up xred.xshift7.pull_up_stack xred.xshift7.pull_down xred.xshift7.pull_down_stack
-+ xred.xshift7.up_on xred.xshift7.down_off xred.g7 xred.c7 word_guess_bit
-xguess_full0 n0 0 xfull.xshift0.db xfull.xshift0.cb xfull.xshift0.x xfull.xshift0.xb xfull.xshift0.y1
-+ xfull.xshift0.pull_up xfull.xshift0.pull_up_stack xfull.xshift0.pull_down xfull.xshift0.pull_down_stack
-+ xfull.xshift0.up_on xfull.xshift0.down_off xfull.g0 xfull.c0 word_guess_bit
-xguess_full1 n1 0 xfull.xshift1.db xfull.xshift1.cb xfull.xshift1.x xfull.xshift1.xb xfull.xshift1.y1
-+ xfull.xshift1.pull_up xfull.xshift1.pull_up_stack xfull.xshift1.pull_down xfull.xshift1.pull_down_stack
-+ xfull.xshift1.up_on xfull.xshift1.down_off xfull.g1 xfull.c1 word_guess_bit
-xguess_full2 n2 0 xfull.xshift2.db xfull.xshift2.cb xfull.xshift2.x xfull.xshift2.xb xfull.xshift2.y1
-+ xfull.xshift2.pull_up xfull.xshift2.pull_up_stack xfull.xshift2.pull_down xfull.xshift2.pull_down_stack
-+ xfull.xshift2.up_on xfull.xshift2.down_off xfull.g2 xfull.c2 word_guess_bit
-xguess_full3 n3 0 xfull.xshift3.db xfull.xshift3.cb xfull.xshift3.x xfull.xshift3.xb xfull.xshift3.y1
-+ xfull.xshift3.pull_up xfull.xshift3.pull_up_stack xfull.xshift3.pull_down xfull.xshift3.pull_down_stack
-+ xfull.xshift3.up_on xfull.xshift3.down_off xfull.g3 xfull.c3 word_guess_bit
-xguess_full4 n4 0 xfull.xshift4.db xfull.xshift4.cb xfull.xshift4.x xfull.xshift4.xb xfull.xshift4.y1
-+ xfull.xshift4.pull_up xfull.xshift4.pull_up_stack xfull.xshift4.pull_down xfull.xshift4.pull_down_stack
-+ xfull.xshift4.up_on xfull.xshift4.down_off xfull.g4 xfull.c4 word_guess_bit
-xguess_full5 n5 0 xfull.xshift5.db xfull.xshift5.cb xfull.xshift5.x xfull.xshift5.xb xfull.xshift5.y1
-+ xfull.xshift5.pull_up xfull.xshift5.pull_up_stack xfull.xshift5.pull_down xfull.xshift5.pull_down_stack
-+ xfull.xshift5.up_on xfull.xshift5.down_off xfull.g5 xfull.c5 word_guess_bit
-xguess_full6 n6 0 xfull.xshift6.db xfull.xshift6.cb xfull.xshift6.x xfull.xshift6.xb xfull.xshift6.y1
-+ xfull.xshift6.pull_up xfull.xshift6.pull_up_stack xfull.xshift6.pull_down xfull.xshift6.pull_down_stack
-+ xfull.xshift6.up_on xfull.xshift6.down_off xfull.g6 xfull.c6 word_guess_bit
-xguess_full7 n7 0 xfull.xshift7.db xfull.xshift7.cb xfull.xshift7.x xfull.xshift7.xb xfull.xshift7.y1
-+ xfull.xshift7.pull_up xfull.xshift7.pull_up_stack xfull.xshift7.pull_down xfull.xshift7.pull_down_stack
-+ xfull.xshift7.up_on xfull.xshift7.down_off xfull.g7 xfull.c7 word_guess_bit
+xguess_red0 n0 0 xred.xshift0.db xred.xshift0.gb xred.xshift0.cb xred.xshift0.x xred.xshift0.xb
++ xred.xshift0.y1 xred.xshift0.z xred.xshift0.rep xred.xshift0.on_ok xred.xshift0.pull_up
++ xred.xshift0.pull_up_stack xred.gr0 xred.xshift0.hold_n xred.xshift0.hold_stack xred.g0 xred.c0 word_guess_bit
+xguess_red1 n1 0 xred.xshift1.db xred.xshift1.gb xred.xshift1.cb xred.xshift1.x xred.xshift1.xb
++ xred.xshift1.y1 xred.xshift1.z xred.xshift1.rep xred.xshift1.on_ok xred.xshift1.pull_up
++ xred.xshift1.pull_up_stack xred.gr1 xred.xshift1.hold_n xred.xshift1.hold_stack xred.g1 xred.c1 word_guess_bit
+xguess_red2 n2 0 xred.xshift2.db xred.xshift2.gb xred.xshift2.cb xred.xshift2.x xred.xshift2.xb
++ xred.xshift2.y1 xred.xshift2.z xred.xshift2.rep xred.xshift2.on_ok xred.xshift2.pull_up
++ xred.xshift2.pull_up_stack xred.gr2 xred.xshift2.hold_n xred.xshift2.hold_stack xred.g2 xred.c2 word_guess_bit
+xguess_red3 n3 0 xred.xshift3.db xred.xshift3.gb xred.xshift3.cb xred.xshift3.x xred.xshift3.xb
++ xred.xshift3.y1 xred.xshift3.z xred.xshift3.rep xred.xshift3.on_ok xred.xshift3.pull_up
++ xred.xshift3.pull_up_stack xred.gr3 xred.xshift3.hold_n xred.xshift3.hold_stack xred.g3 xred.c3 word_guess_bit
+xguess_red4 n4 0 xred.xshift4.db xred.xshift4.gb xred.xshift4.cb xred.xshift4.x xred.xshift4.xb
++ xred.xshift4.y1 xred.xshift4.z xred.xshift4.rep xred.xshift4.on_ok xred.xshift4.pull_up
++ xred.xshift4.pull_up_stack xred.gr4 xred.xshift4.hold_n xred.xshift4.hold_stack xred.g4 xred.c4 word_guess_bit
+xguess_red5 n5 0 xred.xshift5.db xred.xshift5.gb xred.xshift5.cb xred.xshift5.x xred.xshift5.xb
++ xred.xshift5.y1 xred.xshift5.z xred.xshift5.rep xred.xshift5.on_ok xred.xshift5.pull_up
++ xred.xshift5.pull_up_stack xred.gr5 xred.xshift5.hold_n xred.xshift5.hold_stack xred.g5 xred.c5 word_guess_bit
+xguess_red6 n6 0 xred.xshift6.db xred.xshift6.gb xred.xshift6.cb xred.xshift6.x xred.xshift6.xb
++ xred.xshift6.y1 xred.xshift6.z xred.xshift6.rep xred.xshift6.on_ok xred.xshift6.pull_up
++ xred.xshift6.pull_up_stack xred.gr6 xred.xshift6.hold_n xred.xshift6.hold_stack xred.g6 xred.c6 word_guess_bit
+xguess_red7 n7 0 xred.xshift7.db xred.xshift7.gb xred.xshift7.cb xred.xshift7.x xred.xshift7.xb
++ xred.xshift7.y1 xred.xshift7.z xred.xshift7.rep xred.xshift7.on_ok xred.xshift7.pull_up
++ xred.xshift7.pull_up_stack xred.gr7 xred.xshift7.hold_n xred.xshift7.hold_stack xred.g7 xred.c7 word_guess_bit
+xguess_full0 n0 0 xfull.xshift0.db xfull.xshift0.gb xfull.xshift0.cb xfull.xshift0.x xfull.xshift0.xb
++ xfull.xshift0.y1 xfull.xshift0.z xfull.xshift0.rep xfull.xshift0.on_ok xfull.xshift0.pull_up
++ xfull.xshift0.pull_up_stack xfull.gr0 xfull.xshift0.hold_n xfull.xshift0.hold_stack xfull.g0 xfull.c0 word_guess_bit
+xguess_full1 n1 0 xfull.xshift1.db xfull.xshift1.gb xfull.xshift1.cb xfull.xshift1.x xfull.xshift1.xb
++ xfull.xshift1.y1 xfull.xshift1.z xfull.xshift1.rep xfull.xshift1.on_ok xfull.xshift1.pull_up
++ xfull.xshift1.pull_up_stack xfull.gr1 xfull.xshift1.hold_n xfull.xshift1.hold_stack xfull.g1 xfull.c1 word_guess_bit
+xguess_full2 n2 0 xfull.xshift2.db xfull.xshift2.gb xfull.xshift2.cb xfull.xshift2.x xfull.xshift2.xb
++ xfull.xshift2.y1 xfull.xshift2.z xfull.xshift2.rep xfull.xshift2.on_ok xfull.xshift2.pull_up
++ xfull.xshift2.pull_up_stack xfull.gr2 xfull.xshift2.hold_n xfull.xshift2.hold_stack xfull.g2 xfull.c2 word_guess_bit
+xguess_full3 n3 0 xfull.xshift3.db xfull.xshift3.gb xfull.xshift3.cb xfull.xshift3.x xfull.xshift3.xb
++ xfull.xshift3.y1 xfull.xshift3.z xfull.xshift3.rep xfull.xshift3.on_ok xfull.xshift3.pull_up
++ xfull.xshift3.pull_up_stack xfull.gr3 xfull.xshift3.hold_n xfull.xshift3.hold_stack xfull.g3 xfull.c3 word_guess_bit
+xguess_full4 n4 0 xfull.xshift4.db xfull.xshift4.gb xfull.xshift4.cb xfull.xshift4.x xfull.xshift4.xb
++ xfull.xshift4.y1 xfull.xshift4.z xfull.xshift4.rep xfull.xshift4.on_ok xfull.xshift4.pull_up
++ xfull.xshift4.pull_up_stack xfull.gr4 xfull.xshift4.hold_n xfull.xshift4.hold_stack xfull.g4 xfull.c4 word_guess_bit
+xguess_full5 n5 0 xfull.xshift5.db xfull.xshift5.gb xfull.xshift5.cb xfull.xshift5.x xfull.xshift5.xb
++ xfull.xshift5.y1 xfull.xshift5.z xfull.xshift5.rep xfull.xshift5.on_ok xfull.xshift5.pull_up
++ xfull.xshift5.pull_up_stack xfull.gr5 xfull.xshift5.hold_n xfull.xshift5.hold_stack xfull.g5 xfull.c5 word_guess_bit
+xguess_full6 n6 0 xfull.xshift6.db xfull.xshift6.gb xfull.xshift6.cb xfull.xshift6.x xfull.xshift6.xb
++ xfull.xshift6.y1 xfull.xshift6.z xfull.xshift6.rep xfull.xshift6.on_ok xfull.xshift6.pull_up
++ xfull.xshift6.pull_up_stack xfull.gr6 xfull.xshift6.hold_n xfull.xshift6.hold_stack xfull.g6 xfull.c6 word_guess_bit
+xguess_full7 n7 0 xfull.xshift7.db xfull.xshift7.gb xfull.xshift7.cb xfull.xshift7.x xfull.xshift7.xb
++ xfull.xshift7.y1 xfull.xshift7.z xfull.xshift7.rep xfull.xshift7.on_ok xfull.xshift7.pull_up
++ xfull.xshift7.pull_up_stack xfull.gr7 xfull.xshift7.hold_n xfull.xshift7.hold_stack xfull.g7 xfull.c7 word_guess_bit
 .options gminfactor=300 klu
 
 .control

@@ -10,18 +10,22 @@ vddh_low vddh_low 0 {vddh}
 vbit bit 0 pwl(0 0 20n 0 20.2n {vdd} 520n {vdd} 520.2n 0)
 xbuf d bit vdd 0 sg13g2_buf_2
 
-* Shifter into the MSB load (gate 20k, channel 25k)
-xmsb d g c vdd vddh 0 shifter
+* Shifter into the MSB load (gate 20k, channel 25k), through the MSB's
+* rise resistor of spice/vernier.spice
+xmsb d g c vdd vddh 0 g_rise shifter
+xmsb_rise g_rise g 0 rhigh w=0.5e-6 l=2.4u m=3 b=0
 xgload g 0 gate_line r_len=6.1u
 xcload c 0 channel_line r_len=7.63u
 
 * Shifter into a 10k load, the lightest, which draws the most current
-xlow d gl cl vdd_low vddh_low 0 shifter
+xlow d gl cl vdd_low vddh_low 0 gl_rise shifter
+xlow_rise gl_rise gl 0 rhigh w=0.5e-6 l=2.4u m=3 b=0
 xglload gl 0 gate_line r_len=3.0u
 xclload cl 0 channel_line r_len=3.0u
 
 * Shifter with both pull-downs at half strength, to show the latch margin
-xhalf d gh ch vdd vddh 0 shifter
+xhalf d gh ch vdd vddh 0 gh_rise shifter
+xhalf_rise gh_rise gh 0 rhigh w=0.5e-6 l=2.4u m=3 b=0
 xghload gh 0 gate_line r_len=6.1u
 xchload ch 0 channel_line r_len=7.63u
 

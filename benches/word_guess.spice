@@ -9,20 +9,23 @@
 *   xguess0 n0 0 xdut.xshift0.db ... xdut.g0 xdut.c0 word_guess_bit
 .model guess word_guess
 
-.subckt word_guess_bit bit vss db cb x xb y1 pull_up pull_up_stack pull_down
-+ pull_down_stack up_on down_off g c
+.subckt word_guess_bit bit vss db gb cb x xb y1 z rep on_ok pull_up pull_up_stack
++ gr hold_n hold_stack g c
 *                 node             bit  vss  level at 0  change to level at 1
 nguess_db         db               bit  vss  guess a={vdd}  b={-1}
+nguess_gb         gb               bit  vss  guess a={vdd}  b={-1}
 nguess_cb         cb               bit  vss  guess a=0      b={1}
 nguess_x          x                bit  vss  guess a={vddh} b={-vddh/vdd}
 nguess_xb         xb               bit  vss  guess a=0      b={vddh/vdd}
 nguess_y1         y1               bit  vss  guess a=0      b={vddh/vdd}
+nguess_z          z                bit  vss  guess a={vddh} b={-vddh/vdd}
+nguess_rep        rep              bit  vss  guess a={vddh} b={-vddh/vdd}
+nguess_on_ok      on_ok            bit  vss  guess a=0      b={vddh/vdd}
 nguess_pull_up    pull_up          bit  vss  guess a={vddh} b={-vddh/vdd}
 nguess_up_stack   pull_up_stack    bit  vss  guess a=0      b=0
-nguess_pull_down  pull_down        bit  vss  guess a={vddh} b={-vddh/vdd}
-nguess_down_stack pull_down_stack  bit  vss  guess a={vddh} b=0
-nguess_up_on      up_on            bit  vss  guess a=0      b={vddh/vdd}
-nguess_down_off   down_off         bit  vss  guess a=0      b={vddh/vdd}
+nguess_gr         gr               bit  vss  guess a=0      b={vddh/vdd}
+nguess_hold_n     hold_n           bit  vss  guess a={vddh} b={-vddh/vdd}
+nguess_hold_stack hold_stack       bit  vss  guess a=0      b=0
 nguess_g          g                bit  vss  guess a=0      b={vddh/vdd}
 nguess_c          c                bit  vss  guess a={vdd}  b={-1}
 .ends

@@ -453,3 +453,63 @@ F-40 Two extractions of the same drawing differ
    about 0.3 % between two builds of one commit. The reduction's own error
    moves with it: the two CI runs of commit 556ff80 read reduce_rs at 0.15 %
    and 0.46 % at typ, while every other row agreed to the printed digit.
+
+F-41 The midscale step could not be brought within 10 deg at every corner
+   The first shifter turned a bit on in about 6 ns and off in about 25 ns,
+   and the midscale step (phase words 63 to 64 and back) swung 26.6 to
+   30.4 deg on the midscale bench (typ, 20 ps step ceiling). Three designs
+   of the turn-on edge were run on the midscale bench's deck at the four
+   corners, with the shifter netlist replaced in the run folder and the
+   banks' reduced netlists of the build:
+
+   1. The turn-on edge waits for a replica of a falling bank gate (rhigh of
+      15 um into a 10 x 3.4 um hv gate, detected by an hv device at its
+      threshold), and passes through a rise resistor of 1.6 kohm (bit 7)
+      to 6.5 kohm (bit 5); c followed pull_up. Excursion 16.6 deg at typ,
+      19.4 at fast_cold and 27.7 at slow_hot.
+   2. The replica shortened to 8 um, the rise resistors doubled (3.26 kohm
+      at bit 7, about 10.5 kohm x mm of switch width for bits 3 to 7), c
+      following g, the hold's pull-up weakened: 10.8 deg at typ, 19.0 at
+      slow_hot, 15.6 at slow_cold and 21.5 at fast_cold. This is the
+      design kept.
+   3. The threshold detector replaced by a conductance detector (the hv
+      device against an rhigh of 11.7 um, switched in only while turning
+      on), so that the trip follows the switches' on-resistance, with a
+      13 um replica and rise resistors within 1.3 times of design 2's: 11.6 deg
+      at typ and 15.8 at fast_cold, but 38.6 deg at slow_cold, where the
+      reference resistor's temperature coefficient and the cold threshold
+      delay the turn-on further.
+
+   About thirty runs at typ swept the replica length (3 to 16 um), the rise
+   resistors (0.5 to 2 times those of design 2) and where c is taken from
+   (d, pull_up or g): none held both directions under 10 deg, the least of
+   the larger direction being 10.5 deg.
+   Cause: the two edges do not have mirror shapes. A bit that turns off
+   loses its capacitance gradually while its gate falls from 3 V to 0.6 V,
+   since its on-resistance is not small against the MIM's reactance until
+   the gate is well above threshold: in a run at typ with the bank nodes
+   saved, the phase had moved 9.7 deg by the time the gates of the bits
+   turning off had fallen to 1.44 V. A bit that turns on has its channel
+   nodes precharged to vdd, so it gains most of its capacitance at once,
+   when the lower device reaches threshold and discharges the MIM's bottom
+   plate within 1 to 2 ns. Where the turning-off bits lose capacitance
+   depends on their on-resistance, where the turning-on bit gains it depends
+   on the threshold, so the best delay moves with the corner: the turn-on
+   comes early at fast_cold and late at slow_hot and slow_cold. The row
+   midscale_excursion stays pending with its best figure, 21.5 deg
+   (fast_cold, design 2).
+
+F-42 Gate lines above vddh while switching
+   With the first shifter's break-before-make, a gate line that turned off
+   floated for the driver's dead time and was lifted above on-chip vddh:
+   73.9 mV at typ on the midscale bench, and 62 to 88 mV over the corners in
+   the function bench of the CI runs of commit 556ff80. Driving g at every
+   moment (MP10 and MN10 on one gate, the current while both conduct limited
+   by the rise resistor) brought it to 22 to 23 mV at typ, slow_hot and
+   fast_cold. Taking c from g, so that c rises only once g is low, brought
+   it to 17 to 21 mV at the four corners; what was left came just before g
+   falls, from the gate edge of the hold device MP15 as it lets go, 16 um
+   wide and directly on g. A weak pull-up on its gate (MP17, 0.3 x 1 um)
+   lets MP15 go only while MN10 already pulls g down: 2.7 to 5.6 mV at the
+   four corners. The keeper that the plan named has nothing to hold, since g
+   no longer floats.

@@ -232,3 +232,17 @@ def test_word_error_is_the_worst_share(errors):
         word = function.SEGMENTS[segment]
         expected = 100 * function.expected_share(word) + error
         assert result[f"share_phase{word}_pct"] == pytest.approx(expected, abs=0.02)
+
+
+def test_time_outside_counts_from_the_clock_edge():
+    print("15 deg for 20 ns from 5 ns after the clock edge that loads word 64")
+    lags, time, output, lines = settled_run()
+    output = with_spike(time, output, lags, 5, 15.0, function.LOAD_EDGE + 5e-9, function.LOAD_EDGE + 25e-9)
+    result = figures(time, output, lines)
+    assert result["excursion_63_to_64_deg"] == pytest.approx(15.0, abs=0.6)
+    assert result["outside_63_to_64_ns"] == pytest.approx(21.0, abs=1.5)
+    assert result["latency_63_to_64_ns"] == pytest.approx(25.0, abs=1.5)
+    # The larger steps are settled from their clock edge on, so the time
+    # before it, at the old word, counts neither as outside nor as latency
+    assert result["outside_0_to_127_ns"] < 1.0
+    assert result["latency_0_to_127_ns"] < 1.0

@@ -27,6 +27,10 @@ Z0 = 50.0
 # Least share of a settled window's power in the tone, and least amplitude during a transition
 TONE_SHARE = 0.5
 DROPOUT = 0.1
+# A phase this far from its settled value counts as not settled
+BAND_DEG = 1.0
+# The map loads a new phase word on the rising clock edge 25 ns into its dwell
+LOAD_EDGE = 25e-9
 
 
 class FunctionError(ValueError):
@@ -119,21 +123,42 @@ def bank_words(time, lines, threshold):
     return words
 
 
-def excursion_deg(time, output, start, before, after):
-    """Largest swing of the cycle-by-cycle phase outside its settled end values."""
+def cycle_lags(time, output, start, stop, reference, least):
+    """Phase lag behind reference over two-cycle windows stepped by one cycle
+    from start, the last ending by stop; a window whose tone falls below least fails."""
     cycle = 1 / FREQUENCY
-    low = min(0.0, lag_between(before, after))
-    high = max(0.0, lag_between(before, after))
-    least = DROPOUT * min(abs(before), abs(after))
-    worst = 0.0
-    for offset in np.arange(0, DWELL - WINDOW, cycle):
-        window_start = start + offset
+    starts = np.arange(start, stop - cycle / 2, cycle)
+    lags = []
+    for window_start in starts:
         phasor = lock_in(time, output, window_start, window_start + 2 * cycle)
         if not abs(phasor) >= least:
             raise FunctionError(f"the tone drops to {abs(phasor):.3g} V peak at {window_start * 1e9:.2f} ns")
-        lag = lag_between(before, phasor)
-        worst = max(worst, lag - high, low - lag)
-    return worst
+        lags.append(lag_between(reference, phasor))
+    return starts, np.array(lags)
+
+
+def transition(time, output, start, stop, before, after, edge=None, band_deg=BAND_DEG):
+    """A word change's figures from the settled phasors on either side: the
+    largest swing of the cycle-by-cycle phase outside the two settled values
+    from start to stop, and, from the edge that applies the new word (start
+    unless given), the time the phase spends more than band_deg from the new
+    value and the time to the end of the last window that is."""
+    cycle = 1 / FREQUENCY
+    edge = start if edge is None else edge
+    least = DROPOUT * min(abs(before), abs(after))
+    starts, lags = cycle_lags(time, output, start, stop, before, least)
+    step = lag_between(before, after)
+    low, high = min(0.0, step), max(0.0, step)
+    excursion = float(max(0.0, np.max(lags - high), np.max(low - lags)))
+    outside = (np.abs(lags - step) > band_deg) & (starts + 2 * cycle > edge)
+    outside_ns = float(np.count_nonzero(outside) * cycle * 1e9)
+    latency_ns = float((starts[outside][-1] + 2 * cycle - edge) * 1e9) if outside.any() else 0.0
+    return excursion, outside_ns, latency_ns
+
+
+def excursion_deg(time, output, start, before, after):
+    """Largest swing of the cycle-by-cycle phase outside its settled end values."""
+    return transition(time, output, start, start + DWELL - WINDOW, before, after)[0]
 
 
 def reduce(time, output, lines, vdd):
@@ -162,12 +187,20 @@ def reduce(time, output, lines, vdd):
         figures.append((f"share_phase{phase}_pct", 100 * share))
     figures.append(("word_err_pct", float(np.max(errors))))
 
-    # Record the excursion of every transition
+    # Record the excursion of every transition, the time it spends more than
+    # BAND_DEG from its settled value, and its latency from the clock edge
+    # that loads the new word
     for index in range(1, len(SEGMENTS)):
         before = phasors[index - 1]
         after = phasors[index]
-        name = f"excursion_{SEGMENTS[index - 1]}_to_{SEGMENTS[index]}_deg"
-        figures.append((name, excursion_deg(time, output, index * DWELL, before, after)))
+        name = f"{SEGMENTS[index - 1]}_to_{SEGMENTS[index]}"
+        start = index * DWELL
+        excursion, outside_ns, latency_ns = transition(
+            time, output, start, start + DWELL - WINDOW, before, after, edge=start + LOAD_EDGE
+        )
+        figures.append((f"excursion_{name}_deg", excursion))
+        figures.append((f"outside_{name}_ns", outside_ns))
+        figures.append((f"latency_{name}_ns", latency_ns))
 
     # Refuse a figure that is not a number, which max() and min() would drop
     bad = [name for name, value in figures if not np.isfinite(value)]

@@ -12,7 +12,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {inverse of d for MN5 and the channel line;
+T {inverse of d for MN5;
 hv devices on vdd leak about a hundredth
 of sg13_lv when hot, and their slower
 edges cost nothing against the banks} 210 -30 0 0 0.2 0.2 {}
@@ -42,7 +42,7 @@ spiceprefix=X
 }
 T {taper of about 3} 810 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 30 0 1 {name=l8 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 680 0 0 0 {name=l9 sig_type=std_logic lab=db}
+C {lab_pin.sym} 680 0 0 0 {name=l9 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 720 -30 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 120 0 0 {name=MN2
@@ -54,7 +54,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 720 90 0 1 {name=l12 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 680 120 0 0 {name=l13 sig_type=std_logic lab=db}
+C {lab_pin.sym} 680 120 0 0 {name=l13 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 720 150 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 120 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MP3
@@ -185,11 +185,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {small load on the latch} 210 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 1030 0 1 {name=l48 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 80 1000 0 0 {name=l49 sig_type=std_logic lab=x}
-C {lab_pin.sym} 120 970 0 1 {name=l50 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 120 1000 0 1 {name=l51 sig_type=std_logic lab=vddh}
+T {y1 high while the bit is on; small load on the latch} 210 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1030 0 1 {name=l201 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 80 1000 0 0 {name=l202 sig_type=std_logic lab=x}
+C {lab_pin.sym} 120 970 0 1 {name=l203 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 120 1000 0 1 {name=l204 sig_type=std_logic lab=vddh}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1120 0 0 {name=MN6
 l=0.45u
 w=1.2u
@@ -198,11 +198,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 1090 0 1 {name=l52 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 80 1120 0 0 {name=l53 sig_type=std_logic lab=x}
-C {lab_pin.sym} 120 1150 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 1120 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1000 0 0 {name=MP7
+C {lab_pin.sym} 120 1090 0 1 {name=l205 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 80 1120 0 0 {name=l206 sig_type=std_logic lab=x}
+C {lab_pin.sym} 120 1150 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1120 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1000 0 0 {name=MP16
 l=0.4u
 w=2u
 ng=1
@@ -210,26 +210,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {break-before-make: pull_up falls only
-once down_off is high, that is once
-MN10 is off} 810 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 1030 0 1 {name=l56 sig_type=std_logic lab=pull_up}
-C {lab_pin.sym} 680 1000 0 0 {name=l57 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 720 970 0 1 {name=l58 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 720 1000 0 1 {name=l59 sig_type=std_logic lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1120 0 0 {name=MP8
-l=0.4u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 1150 0 1 {name=l60 sig_type=std_logic lab=pull_up}
-C {lab_pin.sym} 680 1120 0 0 {name=l61 sig_type=std_logic lab=down_off}
-C {lab_pin.sym} 720 1090 0 1 {name=l62 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 720 1120 0 1 {name=l63 sig_type=std_logic lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1240 0 0 {name=MN7
+T {z, the inverse of y1, drives the replica} 810 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1030 0 1 {name=l209 sig_type=std_logic lab=z}
+C {lab_pin.sym} 680 1000 0 0 {name=l210 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 720 970 0 1 {name=l211 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 720 1000 0 1 {name=l212 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1120 0 0 {name=MN16
 l=0.45u
 w=1u
 ng=1
@@ -237,13 +223,40 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {narrow, so MP10 turns on over 0.5 to
-1 ns and the line current rises gently} 810 1210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 1210 0 1 {name=l64 sig_type=std_logic lab=pull_up}
-C {lab_pin.sym} 680 1240 0 0 {name=l65 sig_type=std_logic lab=down_off}
-C {lab_pin.sym} 720 1270 0 1 {name=l66 sig_type=std_logic lab=pull_up_stack}
-C {lab_pin.sym} 720 1240 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1360 0 0 {name=MN8
+C {lab_pin.sym} 720 1090 0 1 {name=l213 sig_type=std_logic lab=z}
+C {lab_pin.sym} 680 1120 0 0 {name=l214 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 720 1150 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1120 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1300 1000 0 0 {name=Rrep
+w=0.5e-6
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {Replica of a bank gate falling from vddh: rhigh
+into the hv gate of Mrep, as the
+bank's gate resistors feed the switches' gates.
+The length sets when the turn-on edge starts:
+when rep passes below an hv threshold} 1410 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 970 0 0 {name=l217 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1300 1030 0 0 {name=l218 sig_type=std_logic lab=rep}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1240 0 0 {name=Mrep
+l=3.4u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {MOS capacitor, about 170 fF: the same gate
+capacitance against voltage as the switches} 1410 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1210 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1240 0 0 {name=l220 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1320 1270 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1240 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1120 0 0 {name=MN14
 l=0.45u
 w=1u
 ng=1
@@ -251,90 +264,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 1330 0 1 {name=l68 sig_type=std_logic lab=pull_up_stack}
-C {lab_pin.sym} 680 1360 0 0 {name=l69 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 720 1390 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 1360 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1000 0 0 {name=MP9
-l=0.4u
-w=1.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {break-before-make: pull_down rises
-only once up_on is low, that is once
-MP10 is off; narrow, so MN10 turns
-on gently} 1410 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 1030 0 1 {name=l72 sig_type=std_logic lab=pull_down_stack}
-C {lab_pin.sym} 1280 1000 0 0 {name=l73 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 1320 970 0 1 {name=l74 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1320 1000 0 1 {name=l75 sig_type=std_logic lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1120 0 0 {name=MP12
-l=0.4u
-w=1.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 1150 0 1 {name=l76 sig_type=std_logic lab=pull_down}
-C {lab_pin.sym} 1280 1120 0 0 {name=l77 sig_type=std_logic lab=up_on}
-C {lab_pin.sym} 1320 1090 0 1 {name=l78 sig_type=std_logic lab=pull_down_stack}
-C {lab_pin.sym} 1320 1120 0 1 {name=l79 sig_type=std_logic lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1240 0 0 {name=MN9
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 1210 0 1 {name=l80 sig_type=std_logic lab=pull_down}
-C {lab_pin.sym} 1280 1240 0 0 {name=l81 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 1320 1270 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1240 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1360 0 0 {name=MN12
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 1330 0 1 {name=l84 sig_type=std_logic lab=pull_down}
-C {lab_pin.sym} 1280 1360 0 0 {name=l85 sig_type=std_logic lab=up_on}
-C {lab_pin.sym} 1320 1390 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1360 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1000 0 0 {name=MP13
-l=0.4u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {up_on falls only once pull_up is
-near vddh: strong pull-up, weak
-long pull-down} 2010 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 1030 0 1 {name=l88 sig_type=std_logic lab=up_on}
-C {lab_pin.sym} 1880 1000 0 0 {name=l89 sig_type=std_logic lab=pull_up}
-C {lab_pin.sym} 1920 970 0 1 {name=l90 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1920 1000 0 1 {name=l91 sig_type=std_logic lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1120 0 0 {name=MN13
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 1090 0 1 {name=l92 sig_type=std_logic lab=up_on}
-C {lab_pin.sym} 1880 1120 0 0 {name=l93 sig_type=std_logic lab=pull_up}
-C {lab_pin.sym} 1920 1150 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 1120 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1300 0 0 {name=MP14
+T {hv threshold detector, the switches' own device:
+holds on_ok low until rep falls below threshold} 2010 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 1090 0 1 {name=l223 sig_type=std_logic lab=on_ok}
+C {lab_pin.sym} 1880 1120 0 0 {name=l224 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1920 1150 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 1120 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1000 0 0 {name=MP14
 l=2u
 w=0.3u
 ng=1
@@ -342,14 +278,39 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {down_off rises only once pull_down
-is near vss: weak long pull-up,
-strong pull-down} 2010 1270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 1330 0 1 {name=l96 sig_type=std_logic lab=down_off}
-C {lab_pin.sym} 1880 1300 0 0 {name=l97 sig_type=std_logic lab=pull_down}
-C {lab_pin.sym} 1920 1270 0 1 {name=l98 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1920 1300 0 1 {name=l99 sig_type=std_logic lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1420 0 0 {name=MN14
+T {weak, so on_ok rises only once MN14 is off;
+off while the bit is off, so no static current} 2010 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 1030 0 1 {name=l227 sig_type=std_logic lab=on_ok}
+C {lab_pin.sym} 1880 1000 0 0 {name=l228 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1920 970 0 1 {name=l229 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1920 1000 0 1 {name=l230 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1400 0 0 {name=MP7
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {pull_up = nand(y1, on_ok): low only after
+the replica delay; high at once on turn-off} 810 1370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1430 0 1 {name=l231 sig_type=std_logic lab=pull_up}
+C {lab_pin.sym} 680 1400 0 0 {name=l232 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 720 1370 0 1 {name=l233 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 720 1400 0 1 {name=l234 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1520 0 0 {name=MP8
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1550 0 1 {name=l235 sig_type=std_logic lab=pull_up}
+C {lab_pin.sym} 680 1520 0 0 {name=l236 sig_type=std_logic lab=on_ok}
+C {lab_pin.sym} 720 1490 0 1 {name=l237 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 720 1520 0 1 {name=l238 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1640 0 0 {name=MN7
 l=0.45u
 w=1u
 ng=1
@@ -357,11 +318,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 1390 0 1 {name=l100 sig_type=std_logic lab=down_off}
-C {lab_pin.sym} 1880 1420 0 0 {name=l101 sig_type=std_logic lab=pull_down}
-C {lab_pin.sym} 1920 1450 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 1420 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1000 0 0 {name=MP10
+C {lab_pin.sym} 720 1610 0 1 {name=l239 sig_type=std_logic lab=pull_up}
+C {lab_pin.sym} 680 1640 0 0 {name=l240 sig_type=std_logic lab=on_ok}
+C {lab_pin.sym} 720 1670 0 1 {name=l241 sig_type=std_logic lab=pull_up_stack}
+C {lab_pin.sym} 720 1640 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1760 0 0 {name=MN8
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1730 0 1 {name=l243 sig_type=std_logic lab=pull_up_stack}
+C {lab_pin.sym} 680 1760 0 0 {name=l244 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 720 1790 0 1 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1760 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1400 0 0 {name=MP10
 l=0.4u
 w=16u
 ng=2
@@ -369,14 +342,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {gate line driver, near 450 ohm up and
-400 ohm down at slow_hot, which adds
-6 times that to a 20k bank resistor} 2610 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2520 1030 0 1 {name=l104 sig_type=std_logic lab=g}
-C {lab_pin.sym} 2480 1000 0 0 {name=l105 sig_type=std_logic lab=pull_up}
-C {lab_pin.sym} 2520 970 0 1 {name=l106 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 2520 1000 0 1 {name=l107 sig_type=std_logic lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1120 0 0 {name=MN10
+T {turn-on driver into gr: the rise resistor outside
+the cell, sized for each bit's gate load, sets
+the slow turn-on edge and limits the current
+while MP10 and MN10 overlap, so no dead time} 1410 1370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1430 0 1 {name=l247 sig_type=std_logic lab=gr}
+C {lab_pin.sym} 1280 1400 0 0 {name=l248 sig_type=std_logic lab=pull_up}
+C {lab_pin.sym} 1320 1370 0 1 {name=l249 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1320 1400 0 1 {name=l250 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1520 0 0 {name=MN10
 l=0.45u
 w=6u
 ng=1
@@ -384,17 +358,118 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2520 1090 0 1 {name=l108 sig_type=std_logic lab=g}
-C {lab_pin.sym} 2480 1120 0 0 {name=l109 sig_type=std_logic lab=pull_down}
-C {lab_pin.sym} 2520 1150 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 1120 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {turn-off driver, on the same gate: g is driven
+at every moment, so nothing floats to be kicked} 1410 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1490 0 1 {name=l251 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1280 1520 0 0 {name=l252 sig_type=std_logic lab=pull_up}
+C {lab_pin.sym} 1320 1550 0 1 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1520 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1400 0 0 {name=MP15
+l=0.4u
+w=16u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {hold: once g is high, ties it to vddh
+through about 200 ohm, so it follows
+vddh instead of lagging behind the rise resistor} 2010 1370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 1430 0 1 {name=l255 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1880 1400 0 0 {name=l256 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1920 1370 0 1 {name=l257 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1920 1400 0 1 {name=l258 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1640 0 0 {name=MP17
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {hold_n = nand(y1, g high), its g input skewed
+(MN18 weak, MP18 strong) so that it trips
+near 0.7 of vddh, after the switches are on.
+MP17 weak: at turn-off hold_n rises over a few ns,
+so MP15 lets go only while MN10 already pulls g
+down, and its gate edge cannot lift g above vddh
+(with a 1 um MP17 it did, by 18 to 21 mV)} 2010 1610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 1670 0 1 {name=l259 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1880 1640 0 0 {name=l260 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 1920 1610 0 1 {name=l261 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1920 1640 0 1 {name=l262 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1760 0 0 {name=MP18
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 1790 0 1 {name=l263 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1880 1760 0 0 {name=l264 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1920 1730 0 1 {name=l265 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1920 1760 0 1 {name=l266 sig_type=std_logic lab=vddh}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1880 0 0 {name=MN17
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 1850 0 1 {name=l267 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1880 1880 0 0 {name=l268 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 1920 1910 0 1 {name=l269 sig_type=std_logic lab=hold_stack}
+C {lab_pin.sym} 1920 1880 0 1 {name=l270 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2000 0 0 {name=MN18
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 1970 0 1 {name=l271 sig_type=std_logic lab=hold_stack}
+C {lab_pin.sym} 1880 2000 0 0 {name=l272 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1920 2030 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 2000 0 1 {name=l274 sig_type=std_logic lab=vss}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=d}
 C {opin.sym} -300 40 0 0 {name=p2 lab=g}
 C {opin.sym} -300 80 0 0 {name=p3 lab=c}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vddh}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
+C {opin.sym} -300 240 0 0 {name=p7 lab=gr}
 T {Level shifter and line driver} -300 -200 0 0 0.5 0.5 {}
 T {Channel line, vdd} 100 -110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=MP19
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {c follows g, not d: at turn-off c rises only
+once g is low, so its edge cannot kick a
+high g line; at turn-on c falls as g starts up.
+An hv inverter on vdd takes the vddh swing of g} 2010 -30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 30 0 1 {name=l275 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1880 0 0 0 {name=l276 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1920 -30 0 1 {name=l277 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 0 0 1 {name=l278 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 120 0 0 {name=MN19
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 90 0 1 {name=l279 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1880 120 0 0 {name=l280 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1920 150 0 1 {name=l281 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 120 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {Latch and power-on clear, vddh} 100 390 0 0 0.3 0.3 {}
 T {Gate line, vddh} 100 890 0 0 0.3 0.3 {}

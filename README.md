@@ -85,7 +85,7 @@ To run the tests and the whole sign-off, as CI does:
 | vernier | spice/vernier.spice | rf_in, rf_out, b0..b7, vdd, vddh, vss |
 | bank_end, bank_mid | xschem/bank_end.sch, xschem/bank_mid.sch, layout/banks.tcl | rf, g0..g7, c0..c7, vss |
 | bank_bit | xschem/bank_bit.sch | rf, g, c, vss |
-| shifter | xschem/shifter.sch | d, g, c, vdd, vddh, vss |
+| shifter | xschem/shifter.sch | d, g, c, vdd, vddh, vss, gr (to the rise resistor) |
 | coil | spice/coil.spice | a, b, vss |
 | vernier_map | rtl/vernier_map.sv | clk, rst_n, phase[6:0], trim_we, trim_addr[6:0], trim_data[7:0], bank[7:0] |
 
@@ -220,7 +220,7 @@ The reduce_check bench (`make reduce_check`, benches/reduce_check.sp) is kept as
 
 ### Shifter
 
-The gate line comes from a cross-coupled sg13_hv_pmos latch with sg13_hv_nmos pull-downs, an inverter, and a last stage of 16 um (pmos) and 6 um (nmos). The last stage has break-before-make: its pull-up is driven by a NAND and its pull-down by a NOR, each gated by a skewed sense of the other device's gate, so neither output device turns on before the other is off. The channel line comes from a chain of three sg13_hv inverters on vdd, the last 40 and 16 um, so it never carries vddh and leaks little when hot. Neither state draws static current. At slow_cold the latch still flips with its pull-downs at half their size, so it has at least twice the pull-down current that it needs (`make shifter`).
+The gate line comes from a cross-coupled sg13_hv_pmos latch with sg13_hv_nmos pull-downs, an inverter, and a last stage of 16 um (pmos) and 6 um (nmos) on one gate. A bit's turn-on edge waits for a replica of a bank gate falling from vddh (rhigh of 8 um into a 10 x 3.4 um hv gate, detected by an hv device at its threshold) and then reaches the gate line through a rise resistor outside the cell, sized for each bit's switch width in spice/vernier.spice (3.26 kohm for bit 7, about 10.5 kohm x mm for bits 3 to 7), so that the switches' gates rise through threshold more slowly. The turn-off edge passes through neither and pulls the line down at once. Because the pull-up and pull-down share one gate, the gate line is driven at every moment, and the rise resistor limits the current while both conduct. Once the gate line is high, a hold device of 16 um ties it to vddh directly, and a weak pull-up on that device's gate lets it go only while the pull-down already pulls the line down. The channel line comes from a chain of three sg13_hv inverters on vdd driven by the gate line itself, so it rises only once the gate line is low and falls as it starts up; the last inverter is 40 and 16 um, so the line never carries vddh and leaks little when hot. Neither state draws static current. At slow_cold the latch still flips with its pull-downs at half their size, so it has at least twice the pull-down current that it needs (`make shifter`).
 
 ### Calibration map
 
