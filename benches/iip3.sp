@@ -18,8 +18,11 @@ vddh vddh 0 {vddh}
 * Hold every step at the 10 ps ceiling. The truncation-error control would
 * otherwise vary the step, and uneven sampling lays a comb on the product bins
 * far above the real products. The reduction refuses a record whose steps differ.
-* KLU halves the time on the banks' resistor meshes.
-.options trtol=1e6 klu
+* KLU halves the time on the banks' resistor meshes. Trapezoidal integration:
+* with gear, a typ run on the present netlists cut the step to an eighth at
+* two to four moments a run (Newton failed there, with 10 to 100 iterations
+* allowed alike), and the record was refused (doc/failures.rst, F-43).
+.options trtol=1e6 klu method=trap
 
 .control
 set num_threads=1

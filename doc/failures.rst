@@ -453,6 +453,17 @@ F-40 Two extractions of the same drawing differ
    about 0.3 % between two builds of one commit. The reduction's own error
    moves with it: the two CI runs of commit 556ff80 read reduce_rs at 0.15 %
    and 0.46 % at typ, while every other row agreed to the printed digit.
+   The cause is the address-space layout randomisation of the host: two
+   extractions of bank_mid under `setarch -R` gave identical netlists, two
+   without it netlists that differ in 3,940 lines, and the drawing built and
+   extracted in a clean clone with an empty HOME, also under `setarch -R`,
+   gave a third netlist, the same on both of its runs. In the six-core CI
+   run of commit e626113 the planted fault reduce_share_percent (the share
+   entered in percent) read reduce_rs at only 0.89 to 0.99 % over the
+   corners and went uncaught, where earlier runs had caught it, while the
+   correct reduction has read 0.13 to 0.52 %. The row's bar is now 0.75 %,
+   inside the plan's 1 %, so that it separates the two on every extraction
+   seen so far.
 
 F-41 The midscale step could not be brought within 10 deg at every corner
    The first shifter turned a bit on in about 6 ns and off in about 25 ns,
@@ -513,3 +524,17 @@ F-42 Gate lines above vddh while switching
    lets MP15 go only while MN10 already pulls g down: 2.7 to 5.6 mV at the
    four corners. The keeper that the plan named has nothing to hold, since g
    no longer floats.
+
+F-43 The two-tone run lost its even steps
+   The iip3 bench holds every step at 10 ps, since uneven sampling lays a
+   comb on the product bins, and its reduction refuses a record whose steps
+   differ. In the CI run of commit e626113 on six cores the all-off run at
+   typ cut its step to an eighth three times near 100.44 ns, and the row
+   could not be read. The same happened in a local build at 31.57 ns; the
+   all-off run of that build cut its step at two to five moments however
+   the shifter was changed (the earlier shifter put back, the replica or
+   the hold removed, the rise resistors made ideal) and with 40 or 100
+   Newton iterations allowed a point instead of 10, so the cause lies in
+   the banks' reduced netlists of this build with gear integration, not in
+   one circuit. With trapezoidal integration the same deck took every step
+   at 10 ps, and the bench now uses it.

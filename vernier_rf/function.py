@@ -202,7 +202,11 @@ def reduce(time, output, lines, vdd):
         figures.append((f"outside_{name}_ns", outside_ns))
         figures.append((f"latency_{name}_ns", latency_ns))
 
-    # Refuse a figure that is not a number, which max() and min() would drop
+    return finite(figures)
+
+
+def finite(figures):
+    """The figures, refused if one is not a number, which max() and min() would drop."""
     bad = [name for name, value in figures if not np.isfinite(value)]
     if bad:
         raise FunctionError(f"{', '.join(bad)} not finite")

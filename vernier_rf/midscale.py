@@ -3,9 +3,7 @@
 import os
 import sys
 
-import numpy as np
-
-from .function import FunctionError, lag_between, lock_in, transition
+from .function import FunctionError, finite, lag_between, lock_in, transition
 from .inputs import run_folder
 from .wrdata import read_wrdata
 
@@ -51,10 +49,7 @@ def reduce(time, output):
     figures.append(("excursion_deg", max(item[0] for item in midscale)))
     figures.append(("outside_ns", max(item[1] for item in midscale)))
     figures.append(("latency_ns", max(item[2] for item in midscale)))
-    bad = [name for name, value in figures if not np.isfinite(value)]
-    if bad:
-        raise FunctionError(f"{', '.join(bad)} not finite")
-    return figures
+    return finite(figures)
 
 
 def main(argv):
