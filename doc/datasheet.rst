@@ -52,8 +52,15 @@ Every figure below names its source:
   from block runs on the extracted banks at the same corner.
 
 Unless a table says otherwise, figures come from the CI run of commit
-556ff80 on a clean clone, in which every configuration ended SIGNOFF PASS
-(README, Run times). A table that still comes from an earlier drawing says
+6fbecec on a clean clone held to two cores (its six-core run gives the same
+figures to the digits printed here), in which the banks ended SIGNOFF PASS and the
+vernier SIGNOFF OPEN, with the midscale row and its planted fault on
+signoff/pending (README, Run times). The shifter was redesigned after commit
+556ff80: tables that name that run come from the same banks and line with the
+earlier shifter, whose levels in a static word are the same, and the rows
+that both runs hold agree to the printed digit but for the mismatch ranges of
+the step (a few thousandths of a degree), the settling error and the IIP3
+(0.1 dB, now with trapezoidal integration, doc/failures.rst, F-43). A table that still comes from an earlier drawing says
 so, with the commit of its run. The banks of commit 584f992 had the same
 rails but a longer middle MSB of one plate, larger bits 5 to 7 in the end
 bank and the gate lines grouped side by side. The drawing before that was
@@ -151,7 +158,7 @@ Electrical characteristics
 
 Extracted banks with wiring resistance (the reduced netlists, held against
 Magic's own by rows at every corner, see the README), CI run of commit
-556ff80. The step rows hold over 20 mismatch samples at each corner, each
+6fbecec. The step rows hold over 20 mismatch samples at each corner, each
 with its own trim table.
 
 .. list-table::
@@ -183,10 +190,10 @@ with its own trim table.
      - 0.577
    * - Same, 20 mismatch samples (deg)
      - at most 0.9
-     - 0.638 to 0.647
+     - 0.640 to 0.648
      - 0.684 to 0.696
-     - 0.698 to 0.711
-     - 0.573 to 0.583
+     - 0.700 to 0.712
+     - 0.575 to 0.582
    * - Largest step of the reset table, before the map (deg)
      -
      - 0.696
@@ -214,14 +221,14 @@ with its own trim table.
    * - Settling error 500 ns after 0x7F to 0x80 and back (%)
      - at most 1
      - 0.0018
-     - 0.0046
-     - 0.094
+     - 0.0045
+     - 0.092
      - 0.00012
    * - Slowest gate or channel node to 1 % (ns)
      -
      - 225
      - 245
-     - 341
+     - 340
      - 182
 
 IIP3 (two tones at 2.1 GHz, 0 dBm per tone, extracted banks, same run):
@@ -243,10 +250,10 @@ IIP3 (two tones at 2.1 GHz, 0 dBm per tone, extracted banks, same run):
      - 42.7
    * - IIP3, every bit on (dBm)
      - at least 20 (stretch 30)
-     - 55.3
-     - 49.7
+     - 55.4
+     - 49.8
      - 51.9
-     - 60.2
+     - 60.3
 
 The loss spread is a stretch figure and is missed at every corner but
 fast_cold, where the switches' on-resistance and the wiring's are lowest.
@@ -281,13 +288,23 @@ states with the phase rising, so the largest step falls to the figures above
 Switching
 ---------
 
-The map loads all eight bank lines on one clock edge. A bit that turns on
-closes within a few ns, while a bit that turns off must first discharge its
-gate, so for a short time after a change the bank holds more capacitance than
-either end state. The whole-circuit run (function bench: the map in Icarus
-through ngspice's d_cosim, kit buffers, shifters and extracted banks, with the
-package) gives the largest swing of the cycle-by-cycle phase beyond its settled
-end values at each transition (CI run of commit 556ff80):
+The map loads all eight bank lines on one clock edge. In each shifter the
+turn-off edge pulls the gate line down at once, while the turn-on edge waits
+for a replica of a bank gate falling from vddh and then reaches the gate line
+through a rise resistor sized for the bit, so that the bits that turn on close
+about when those that turn off open (README, Shifter). The bank still passes
+through states that neither end word holds: a bit that turns off loses its
+capacitance gradually as its gate falls, while one that turns on gains most
+of it at once, when its channel, precharged to vdd, discharges
+(doc/failures.rst, F-41).
+
+The whole-circuit run (function bench: the map in Icarus through ngspice's
+d_cosim, kit buffers, shifters and extracted banks, with the package, CI run
+of commit 6fbecec) gives, at each transition, the largest swing of the
+cycle-by-cycle phase beyond its settled end values, the time that the phase
+spends more than 1 deg from its new settled value, and the latency from the
+clock edge that loads the word to the end of the last two-cycle window that
+is more than 1 deg away:
 
 .. list-table::
    :header-rows: 1
@@ -298,72 +315,76 @@ end values at each transition (CI run of commit 556ff80):
      - slow_cold
      - fast_cold
    * - 0 to 127
-     - 4.3 deg
-     - 1.6 deg
-     - 0.7 deg
-     - 4.6 deg
+     - 2.0 deg, 42 ns, 42 ns
+     - 2.0 deg, 52 ns, 52 ns
+     - 0.8 deg, 51 ns, 51 ns
+     - 2.0 deg, 27 ns, 27 ns
    * - 127 to 0
-     - 0.09 deg
-     - 0.05 deg
-     - 0.03 deg
-     - 0.32 deg
+     - 0.2 deg, 39 ns, 39 ns
+     - 0.2 deg, 43 ns, 43 ns
+     - 0.2 deg, 40 ns, 39 ns
+     - 0.3 deg, 36 ns, 36 ns
    * - 0 to 85
-     - 3.6 deg
-     - 1.6 deg
-     - 2.9 deg
-     - 5.6 deg
+     - 1.6 deg, 40 ns, 40 ns
+     - 1.6 deg, 50 ns, 50 ns
+     - 1.3 deg, 49 ns, 48 ns
+     - 1.9 deg, 26 ns, 26 ns
    * - 85 to 63
-     - 19.2 deg
-     - 18.9 deg
-     - 21.3 deg
-     - 17.9 deg
+     - 5.1 deg, 29 ns, 29 ns
+     - 4.7 deg, 42 ns, 43 ns
+     - 6.9 deg, 43 ns, 43 ns
+     - 12.9 deg, 25 ns, 25 ns
    * - 63 to 64, midscale
-     - 26.6 deg
-     - 24.2 deg
-     - 29.5 deg
-     - 26.1 deg
+     - 9.9 deg, 26 ns, 33 ns
+     - 18.2 deg, 39 ns, 46 ns
+     - 13.7 deg, 37 ns, 45 ns
+     - 16.1 deg, 17 ns, 23 ns
 
-The same run holds the whole circuit's span and its middle words:
+Each cell gives the excursion, the time outside 1 deg and the latency. The
+function run's 10 ps step reads the phase about 0.5 deg high, as a run at typ
+with finer steps showed on an earlier drawing.
+
+The midscale bench (phase words 85, 63, 64 and 63 of the reset table through
+kit buffers, shifters and extracted banks, with the package, without the map,
+at a 20 ps step that reads the excursions about 2 % high) holds the midscale
+step to at most 10 deg, a row of the project's own (midscale_excursion). It is
+not met at any corner, and stands in signoff/pending after three recorded
+designs (doc/failures.rst, F-41). Same run:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
+   * - Transition (phase words)
      - typ
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Span at 2.1 GHz, phase words 0 to 127 (deg)
-     - at least 45
-     - 68.5
-     - 73.0
-     - 75.1
-     - 62.6
-   * - Phase words 85, 63 and 64 against the line's shape (% of span)
-     - at most 5
-     - 0.24
-     - 0.46
-     - 0.49
-     - 0.19
-   * - Bank words on b0 to b7 that differ from the reset table
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+   * - 85 to 63 (excursion, time outside 1 deg, latency from the word edge)
+     - 4.9 deg, 27 ns, 29 ns
+     - 4.7 deg, 41 ns, 42 ns
+     - 6.8 deg, 40 ns, 42 ns
+     - 13.0 deg, 24 ns, 25 ns
+   * - 63 to 64 (excursion, time outside 1 deg, latency from the word edge)
+     - 10.1 deg, 26 ns, 33 ns
+     - 19.0 deg, 40 ns, 47 ns
+     - 15.6 deg, 38 ns, 45 ns
+     - 16.1 deg, 18 ns, 22 ns
+   * - 64 to 63 (excursion, time outside 1 deg, latency from the word edge)
+     - 10.8 deg, 19 ns, 33 ns
+     - 8.5 deg, 34 ns, 45 ns
+     - 12.5 deg, 30 ns, 47 ns
+     - 21.5 deg, 10 ns, 25 ns
 
-The run's 10 ps step reads the span about 0.5 deg high, as a run at typ with
-finer steps showed on the earlier drawing.
+With the first shifter, which turned a bit on in about 6 ns and off in about
+25 ns, the same bench read 27.2 and 30.4 deg for the two midscale directions
+at typ, and the function run 24.2 to 29.5 deg for 63 to 64 over the corners
+(CI run of commit 556ff80). A control loop that steps the phase word should
+allow for the figures above: stepping one entry at a time does not avoid
+them, because words 63 and 64 are neighbouring entries.
 
-The midscale step swings furthest, because the bits that turn on (0 and 7)
-close before the six that turn off have opened. A control loop that steps the
-phase word should allow for this. Stepping one entry at a time does not avoid
-it, because words 63 and 64 are neighbouring entries.
-
-Supply current while switching, from the same run. The package is one bond
-wire of 1 nH and 0.1 ohm on vdd and on vddh, two in parallel on vss, with 100
-pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
+Supply current while switching, from the function run. The package is one
+bond wire of 1 nH and 0.1 ohm on vdd and on vddh, two in parallel on vss,
+with 100 pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
 
 .. list-table::
    :header-rows: 1
@@ -374,51 +395,79 @@ pF (vdd) and 200 pF (vddh) of on-chip MIM decoupling:
      - slow_cold
      - fast_cold
    * - Charge from vddh, midscale step
-     - 33.1 pC
-     - 29.3 pC
-     - 29.7 pC
-     - 37.5 pC
+     - 48.0 pC
+     - 41.8 pC
+     - 40.9 pC
+     - 55.7 pC
    * - Peak current from vddh, midscale step
-     - 9.0 mA
-     - 6.2 mA
-     - 6.4 mA
-     - 13.3 mA
+     - 16.3 mA
+     - 12.6 mA
+     - 13.0 mA
+     - 23.4 mA
    * - Ground bounce on vss, whole run
-     - 20.4 mV
-     - 20.2 mV
-     - 17.9 mV
-     - 24.8 mV
+     - 29.8 mV
+     - 26.9 mV
+     - 26.4 mV
+     - 39.8 mV
    * - Droop of vdd and of vddh
-     - 24.7, 27.6 mV
-     - 23.6, 27.1 mV
-     - 19.2, 22.7 mV
-     - 28.8, 33.9 mV
+     - 31.2, 43.8 mV
+     - 28.4, 31.7 mV
+     - 30.5, 32.7 mV
+     - 44.0, 62.5 mV
 
-While the lines switch, a gate line that is held high rises above the
-on-chip vddh. The banks run a vss track between every two control lines, so
-a gate line no longer sits beside another one that swings 3.6 V (on the
-drawing of commit 584f992, with the gate lines side by side, the worst line
-rose 211 mV above vddh at fast_cold). The same run gives the largest rise of
-any gate line, measured at the shifter's output, over the whole run:
+The shifter now lets its drivers overlap: at turn-off the pull-down starts
+while the hold device is still letting go, and at turn-on the pull-up starts
+through the rise resistor while the pull-down lets go. Each step therefore
+draws more from vddh than the first shifter's break-before-make did (33.1,
+29.3, 29.7 and 37.5 pC and 9.0, 6.2, 6.4 and 13.3 mA at the midscale step,
+with droops of 27.6, 27.1, 22.7 and 33.9 mV on vddh, CI run of commit
+556ff80); the two overlaps were not measured apart. Decouple vddh as the
+Supplies section asks.
+
+Gate lines while switching. An on switch holds vddh from gate to channel by
+design, 3.6 V at fast_cold, the top of the vddh range, and with two tones of
+0 dBm its upper device's gate peaks 3.605 V against its channel
+(iip3 bench, same run; Input power). The sg13_hv devices are 3.3 V devices,
+and the kit's documents on this machine give no absolute maximum that could
+be read. Switching adds almost nothing to that: the shifter drives each gate
+line at every moment and lets its hold device go only while the line is
+already being pulled down, so no line floats to be kicked. The midscale bench
+gives the largest rise of any gate line above on-chip vddh at the same moment
+(row gate_kick, at most 20 mV), and of the switches' own gate nodes inside the
+middle and input banks, which includes the RF share of the bench's -10 dBm
+tone:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Limit
      - typ
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Largest rise of a gate line above on-chip vddh
-     - 74 mV
-     - 62 mV
-     - 74 mV
-     - 88 mV
+   * - Largest rise of a gate line above on-chip vddh (gate_kick)
+     - at most 20 mV
+     - 3.2 mV
+     - 5.5 mV
+     - 5.6 mV
+     - 2.7 mV
+   * - Same, over the function run
+     -
+     - 3.2 mV
+     - 4.2 mV
+     - 4.3 mV
+     - 5.2 mV
+   * - Largest rise of a switch's own gate node above on-chip vddh
+     -
+     - 14.2 mV
+     - 17.6 mV
+     - 13.3 mV
+     - 19.8 mV
 
-Every gate line rises by about the same amount (80 to 88 mV at fast_cold),
-which points to a cause common to all the lines rather than a neighbour. Its
-cause has not been traced yet. The keeper and the slowed turn-on edge that
-are to hold the rise within 20 mV are not built yet.
+With the first shifter the gate lines floated for its dead time and rose 62
+to 88 mV above on-chip vddh over the corners (function bench, CI run of
+commit 556ff80; doc/failures.rst, F-42).
 
 The vss bond wires carry the banks' RF return current as well, so they sit in
 series with every shunt arm and add to the span (68.5 deg at typ with two
@@ -488,7 +537,7 @@ Bring vdd up first and take vddh down first. If vddh comes up while vdd is
 absent, a power-on clear in the vddh domain (a cap_cmim on each side of each
 shifter's latch) sets every gate line high. With the channel lines at 0 this
 is the on state, in which no junction is forward biased and no current flows.
-Power-sequence bench, schematic shifters, CI run of commit 556ff80:
+Power-sequence bench, schematic shifters, CI run of commit 6fbecec:
 
 .. list-table::
    :header-rows: 1
@@ -507,28 +556,28 @@ Power-sequence bench, schematic shifters, CI run of commit 556ff80:
      - 100 %
    * - Channel line then
      - within 0.05 V of 0
-     - 0.00001 V
-     - 0.000002 V
-     - 0.00002 V
-     - 0.00002 V
+     - below 0.00001 V
+     - below 0.00001 V
+     - below 0.00001 V
+     - below 0.00001 V
    * - Static current from vddh with vdd absent
      - at most 1 uA
-     - 0.0003 uA
-     - 0.0007 uA
      - 0.0002 uA
+     - 0.0007 uA
+     - 0.0001 uA
      - 0.0003 uA
    * - Largest static current of any later phase
      - at most 1 uA
-     - 0.0020 uA
+     - 0.0033 uA
+     - 0.0045 uA
      - 0.0027 uA
-     - 0.0017 uA
-     - 0.0015 uA
+     - 0.0026 uA
    * - Lowest gate or channel line voltage
      - at least -0.3 V
-     - -0.067 V
-     - -0.057 V
-     - -0.059 V
-     - -0.071 V
+     - -0.037 V
+     - -0.019 V
+     - -0.038 V
+     - -0.043 V
 
 After reset the map drives bank word 0 (every bit off) and holds the linear
 table, so the vernier works uncalibrated until you write the trim table.
@@ -542,7 +591,7 @@ With codes static and the clock running at 50 MHz, the current from both
 supplies is the transistors' leakage and the map's clock gates. The map's
 share comes from its routed netlist, with its clock tree and extracted wire
 capacitance, at the typical Liberty (OpenROAD's power report through
-flow/map_power.tcl, CI run of commit 556ff80):
+flow/map_power.tcl, CI run of commit 6fbecec):
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +599,7 @@ flow/map_power.tcl, CI run of commit 556ff80):
    * - Part
      - typ
    * - Transistors, worst static word (extracted banks)
-     - 0.00016 uA
+     - 0.00019 uA
    * - Map cells (three clock gates take the clock, 2.0 uA, and leakage 0.9 uA)
      - 2.90 uA
    * - Free-running clock net into the gates, 20.5 fF at 50 MHz
@@ -560,7 +609,8 @@ flow/map_power.tcl, CI run of commit 556ff80):
 
 The transistor part at every corner (quiescent bench, extracted banks, run
 once with `make quiescent` from a tree whose circuits and netlists are those
-of commit 556ff80, and the crossing from `make crossings`):
+of commit 6fbecec; the crossing comes from `make crossings` on commit
+556ff80, with the earlier shifter):
 
 .. list-table::
    :header-rows: 1
@@ -572,14 +622,15 @@ of commit 556ff80, and the crossing from `make crossings`):
      - fast_cold
      - ff, bcs, 125 C, vdd 1.08 V
    * - Transistors, worst static word (uA)
-     - 0.00016
-     - 0.017
-     - 0.000001
-     - 0.00036
+     - 0.00019
+     - 0.019
+     - 0.000002
+     - 0.00056
      - 0.24
 
-Word 0 draws the most, because with every bit off the channel lines hold all
-the banks' channel junctions reverse biased at vdd.
+Word 0 draws the most at typ, slow_hot and fast_cold, because with every bit
+off the channel lines hold all the banks' channel junctions reverse biased at
+vdd; at slow_cold, where every word draws about 2 pA, word 85 does.
 
 Input power
 -----------

@@ -157,10 +157,14 @@ now covers it.
        vddh and 84 mA from vdd through the shifters' last stages, into a vss
        that is RF ground and substrate, and no bench had a supply or ground
        impedance.
-     - Gate-line last stage cut to 16 and 6 um with break-before-make,
-       channel line 40 and 16 um. The function bench carries bond wires
-       (1 nH each, two on vss) and 100 pF and 200 pF of MIM decoupling on
-       vdd and vddh.
+     - Gate-line last stage cut to 16 and 6 um, channel line 40 and 16 um.
+       The break-before-make of the first cut is gone since the shifter was
+       redesigned (DR-25): pull-up and pull-down share one gate, and the
+       rise resistor limits the current while both conduct. The midscale
+       step draws 40.9 to 55.7 pC and at most 23.4 mA from vddh (function
+       bench, CI run of commit 6fbecec on six cores). The function bench
+       carries bond wires (1 nH each, two on vss) and 100 pF and 200 pF of
+       MIM decoupling on vdd and vddh.
      - function bench (vss_bounce_mv, vddh_droop_mv, vddh_midscale_pc),
        ``make shifter``.
    * - DR-16
@@ -240,6 +244,27 @@ now covers it.
      - bank_end and bank_mid configurations (drc, lvs, pex, settle on Magic's
        resistance netlist), every vernier row on the reduced resistance
        netlists, and ``make bits`` for each bit's Q and series resistance.
+   * - DR-25
+     - major
+     - Midscale step (phase words 63 to 64, bank 0x7E to 0x81): the bits that
+       turn on closed in about 6 ns and those that turn off opened at about
+       25 ns, so the phase swung 26 to 31 deg and stayed more than 1 deg off
+       for 19 to 25 ns at every corner, about 6 dB of cancellation meanwhile.
+       One entry at a time does not avoid it.
+     - The turn-on edge waits for a replica of a bank gate falling from vddh
+       (rhigh into an hv gate, detected by an hv device at its threshold)
+       and reaches the gate line through a rise resistor sized for each
+       bit's switch width; the turn-off edge passes through neither. The
+       excursion fell to 10.8 deg at typ and 21.5 at worst
+       (fast_cold), not to 10: a bit that turns off loses its
+       capacitance gradually as its gate falls, one that turns on gains most
+       of it at once when its precharged channel discharges, and where each
+       happens moves differently with the corner (doc/failures.rst, F-41,
+       three designs recorded).
+     - Row midscale_excursion on the midscale bench at every corner, pending
+       with its best figure; the function bench prints every transition's
+       excursion, its time outside 1 deg and its latency from the clock
+       edge; planted fault replica_resistor (pending with the row).
    * - DR-26
      - major
      - With the function bench's package (0.5 nH on vss) the return loss fell
@@ -256,11 +281,14 @@ now covers it.
        beside a channel line (16 to 19 fF of coupling per bank), and a
        channel edge kicked a floating gate line to 3.707 V at fast_cold.
      - A vss track runs between every two control lines in the banks
-       (DR-49). The keeper on g during the driver's dead time is not built
-       yet.
-     - lvs of both banks (the shields are vss), and each gate line's peak
-       above on-chip vddh printed by the function bench at every corner. The
-       gate row on the switching transient is not built yet.
+       (DR-49). The shifter no longer leaves g floating: its pull-up and
+       pull-down share one gate (the rise resistor limits the current while
+       both conduct), c follows g so that it rises only once g is low, and
+       the hold device lets go slowly. The keeper of the plan was not built,
+       since g no longer floats (doc/failures.rst, F-42).
+     - Row gate_kick on the midscale bench at every corner: 2.7 to 5.6 mV
+       above on-chip vddh; the function bench prints each gate line's peak
+       too.
    * - DR-40
      - major (plan)
      - On Magic's full resistance netlists the transient benches would have
@@ -292,6 +320,27 @@ failing case, the fix and the row or run that now covers it.
      - Failing case
      - Fix
      - Covered by
+   * - DR-42
+     - minor (plan)
+     - A 3.6 V limit at any time is exceeded by design: an on switch holds
+       vddh from gate to channel, 3.6 V at fast_cold, plus its RF share.
+     - The row limits what switching adds (a gate line at most 20 mV above
+       on-chip vddh), and the datasheet states the held and RF figures
+       against the device's rating.
+     - Row gate_kick (2.7 to 5.6 mV over the corners); datasheet
+       (Switching, Input power).
+   * - DR-43
+     - minor (plan)
+     - A delay aligns the edges' midpoints, but a rising gate passes
+       threshold about three times faster than a falling one, which would
+       leave about 10 deg.
+     - The turn-on edge passes through the rise resistor, about
+       10.5 kohm x mm of the switch width that its line drives, so the
+       switches' gates rise through threshold more slowly. Resistors of
+       0.5 to 2 times these did not bring both directions under 10 deg at
+       typ either (doc/failures.rst, F-41). 10 deg is not reached (DR-25),
+       and the goals of 5 and 2 deg are not either.
+     - Row midscale_excursion (pending).
    * - DR-45
      - major
      - The reduced netlists were held only by a make target. Joining fingers
@@ -344,9 +393,9 @@ failing case, the fix and the row or run that now covers it.
        between two that rise was kicked to 3.79 V at fast_cold, 211 mV above
        on-chip vddh.
      - A vss track runs between every two control lines of the banks, 31
-       tracks in all. The keeper and the slowed turn-on edge are not built
-       yet.
-     - The function bench prints each gate line's peak above on-chip vddh at
-       every corner (88 mV at most at fast_cold). The gate row
-       comes with the keeper.
+       tracks in all (62 to 88 mV left over the corners, from the driver's
+       dead time). The shifter now drives g at every moment and lets its
+       hold device go slowly (DR-27).
+     - Row gate_kick: 2.7 to 5.6 mV above on-chip vddh over the
+       steps 85 to 63, 63 to 64 and 64 to 63, at every corner.
 

@@ -19,18 +19,18 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 
 ## Results
 
-Both capacitor banks are drawn and extracted with their wiring resistance, and every vernier row runs on the extracted banks (reduced netlists held against Magic's own by rows at every corner, see Reduced bank netlists), with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below come from the CI run of commit 556ff80 on a clean clone held to two cores (`signoff run` on signoff/vernier.toml at all four corners with 20 mismatch samples for the step row, signoff/bank_end.toml and signoff/bank_mid.toml), and all three configurations ended SIGNOFF PASS. The datasheet gives every figure by corner.
+Both capacitor banks are drawn and extracted with their wiring resistance, and every vernier row runs on the extracted banks (reduced netlists held against Magic's own by rows at every corner, see Reduced bank netlists), with the shifters, coils and top-level routing as schematic (transistors with junction areas and estimated wire loads). The figures below come from the CI run of commit 6fbecec on a clean clone held to two cores (`signoff run` on signoff/vernier.toml at all four corners with 20 mismatch samples for the step row, signoff/bank_end.toml and signoff/bank_mid.toml). Both banks ended SIGNOFF PASS and the vernier SIGNOFF OPEN: every row is met but the midscale step's excursion, a row of the project's own that stands with its planted fault on signoff/pending. The datasheet gives every figure by corner.
 
 | Row | Limit | Typical | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
 | Phase range at 1.8 GHz | at least 45 deg | 52.2 deg | 47.6 deg (fast_cold) | extracted | sparams |
 | Largest step after the map, 2.1 GHz | at most 0.9 deg | 0.640 deg | 0.706 deg (slow_cold) | extracted | trim |
-| Same, every mismatch sample with its own table | at most 0.9 deg | 0.638 to 0.647 deg | 0.711 deg (slow_cold) | extracted | trim |
+| Same, every mismatch sample with its own table | at most 0.9 deg | 0.640 to 0.648 deg | 0.712 deg (slow_cold) | extracted | trim |
 | Worst insertion loss at 2.4 GHz | at most 4.5 dB | 2.46 dB | 4.03 dB (slow_hot) | extracted | sparams |
 | Least return loss, both ports, 1.8 to 2.4 GHz | at least 10 dB | 14.2 dB | 14.0 dB (fast_cold) | extracted | sparams |
-| IIP3, all-on (stretch 30 dBm) | at least 20 dBm | 55.3 dBm | 49.7 dBm (slow_hot) | extracted | iip3 |
+| IIP3, all-on (stretch 30 dBm) | at least 20 dBm | 55.4 dBm | 49.8 dBm (slow_hot) | extracted | iip3 |
 | IIP3, all-off (stretch 30 dBm) | at least 20 dBm | 41.4 dBm | 39.8 dBm (slow_hot) | extracted | iip3 |
-| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0018 % | 0.094 % (slow_cold) | extracted | settle |
+| Settling error 500 ns after 0x7F to 0x80 and back | at most 1 % | 0.0018 % | 0.092 % (slow_cold) | extracted | settle |
 | Same, each bank alone, driven as by the shifters | at most 1 % | 0.0014 % | 0.071 % (slow_cold) | extracted, Magic's netlist | bank_settle |
 | Quiescent current, both supplies, codes static | at most 5 uA | 4.13 uA | typ only | extracted banks, routed map | quiescent |
 | Phase span of the whole circuit, words 0 to 127, 2.1 GHz | at least 45 deg | 68.5 deg | 62.6 deg (fast_cold) | extracted | function |
@@ -39,7 +39,9 @@ Both capacitor banks are drawn and extracted with their wiring resistance, and e
 | Map's worst slack after routing, slow and fast corners | at least 0 ns | | 0.375 and 0.126 ns (hold) | routed map | map_flow |
 | Map's routing and DRC violations | 0 | 0 | | routed map | map_flow |
 | Line's least carry overlap at bits 5 to 7 (own row) | at least 1 LSB | 1.31 LSB | 1.17 LSB (slow_hot) | extracted | bit |
-| Reduced against Magic's netlists, each bit's series resistance (own row) | at most 1 % | 0.15 % | 0.16 % (fast_cold) | extracted | reduce_compare |
+| Reduced against Magic's netlists, each bit's series resistance (own row) | at most 0.75 % | 0.17 % | 0.19 % (fast_cold) | extracted | reduce_compare |
+| Midscale step, largest excursion of the phase, words 63 to 64 and back (own row) | at most 10 deg | 10.8 deg | 21.5 deg (fast_cold), missed, pending | extracted | midscale |
+| Largest rise of a gate line above on-chip vddh while switching (own row) | at most 20 mV | 3.2 mV | 5.6 mV (slow_cold) | extracted | midscale |
 | Loss spread over all states (stretch) | at most 1.5 dB | 1.79 dB | 3.16 dB (slow_hot), missed | extracted | sparams |
 
 The IIP3 rows are specified on schematic transistors and are met on the extracted banks as well. The loss-spread stretch row is missed at every corner but fast_cold (1.03 dB). The quiescent figure is the transistors' part (0.00016 uA) and the map's, 4.13 uA, taken from the routed map with its clock tree and extracted wiring, most of it the three clock gates that take the free-running clock. The model is built from block runs of the same extracted banks, so its error is small. The rows of the project's own hold the whole circuit's bank words and middle words, the power-on state, the model's largest step along the table (0.576 to 0.705 deg), which a sizing slip in a bank moves, the line's carry overlap, and the reduced netlists against Magic's.
@@ -89,7 +91,7 @@ To run the tests and the whole sign-off, as CI does:
 | coil | spice/coil.spice | a, b, vss |
 | vernier_map | rtl/vernier_map.sv | clk, rst_n, phase[6:0], trim_we, trim_addr[6:0], trim_data[7:0], bank[7:0] |
 
-There is one ground, vss, which is both RF ground and substrate. The coils are lumped models (3.0 nH with a Q of 15 at 2.1 GHz and 25 C, 20 fF to substrate at each end) and sit outside the drawn core. Their series resistance rises 3.5e-3 per K, a coefficient for aluminium taken because the kit's documents on this machine give none that could be read. The top netlist carries 120 fF of estimated routing on each gate and channel line between the shifters and the banks. The banks' own wiring comes from their extraction with resistance.
+There is one ground, vss, which is both RF ground and substrate. The coils are lumped models (3.0 nH with a Q of 15 at 2.1 GHz and 25 C, 20 fF to substrate at each end) and sit outside the drawn core. Their series resistance rises 3.5e-3 per K, a coefficient for aluminium taken because the kit's documents on this machine give none that could be read. The top netlist carries each gate line's rise resistor (see Shifter) and 120 fF of estimated routing on each gate and channel line between the shifters and the banks. The banks' own wiring comes from their extraction with resistance.
 
 ### Bank cells
 
@@ -207,12 +209,12 @@ The reduction is held to Magic's netlists by the rows of the reduce_compare benc
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| reduce_rs | 1 % | 0.151 % | 0.137 % | 0.131 % | 0.160 % |
-| reduce_loss | 0.05 dB | 0.0017 dB | 0.0027 dB | 0.0016 dB | 0.0013 dB |
-| reduce_phase | 0.02 deg | 0.0040 deg | 0.0052 deg | 0.0041 deg | 0.0040 deg |
-| reduce_s11, reduce_s22 | 0.005 | 0.00016 | 0.00021 | 0.00014 | 0.00012 |
+| reduce_rs | 0.75 % | 0.169 % | 0.144 % | 0.148 % | 0.185 % |
+| reduce_loss | 0.05 dB | 0.0019 dB | 0.0027 dB | 0.0017 dB | 0.0014 dB |
+| reduce_phase | 0.02 deg | 0.0040 deg | 0.0053 deg | 0.0041 deg | 0.0041 deg |
+| reduce_s11, reduce_s22 | 0.005 | 0.00018 | 0.00024 | 0.00016 | 0.00013 |
 
-In the six-core CI run of the same commit, built from another extraction, reduce_rs read 0.456, 0.378, 0.381 and 0.519 % at the four corners, the middle MSB at 4.076 ohm against 4.095 ohm at typ.
+These figures come from the CI run of commit 6fbecec held to two cores. In the six-core CI run of the same commit, built from another extraction, reduce_rs read 0.282, 0.225, 0.220 and 0.339 %; in the two CI runs of commit 556ff80 it read up to 0.16 and 0.52 % (doc/failures.rst, F-40).
 
 The worst series resistance is the middle bank's MSB at every corner. Two extractions of the same drawing differ by about 0.3 % on that bit (F-40), but the reduced and the full netlists of one build always come from one extraction. A planted fault enters the share as 2 where the option takes a fraction, and the reduce_rs row catches it (1.32 to 1.53 % at typ, slow_hot and fast_cold in a trial with the share at 5, which likewise never halves a step).
 
@@ -244,7 +246,7 @@ Every row holds at every crossing. The least range is 45.9 deg, at ss with bcs p
 
 ## Sign-off and open items
 
-CI installs what it uses, runs `make all` (the netlists, the map for d_cosim, the sweeps' initial guess, both bank layouts with their extraction, and the routed map), runs the reduction tests and then `signoff run` on each configuration in signoff/. Both banks end SIGNOFF PASS, with drc, lvs, pex and their settling row. Five planted faults are patches under tests/faults/, each applied by signoff to a copy of the project:
+CI installs what it uses, runs `make all` (the netlists, the map for d_cosim, the sweeps' initial guess, both bank layouts with their extraction, and the routed map), runs the reduction tests and then `signoff run` on each configuration in signoff/. Both banks end SIGNOFF PASS, with drc, lvs, pex and their settling row. Six planted faults are patches under tests/faults/, each applied by signoff to a copy of the project:
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
@@ -252,13 +254,14 @@ CI installs what it uses, runs `make all` (the netlists, the map for d_cosim, th
 | msb_gate_resistor | bank_end | the end bank's most significant gate resistors entered as 37 um instead of 3.7 um, which the schematic and the drawing both take | the settling row (bank_settle) |
 | mid_bit6_mim | vernier | the middle bank's bit 6 MIM entered as 25.165 um square instead of 21.565 um, which the drawing takes too | the model's largest step along the table, from its block runs (model_step) |
 | map_write_reload | vernier | a write to the entry that the phase word selects never marks the output stale | the map bench (map_bench) |
-| reduce_share_percent | vernier | the reduction's share entered in the Makefile as 2, the percent figure, where the option takes a fraction | the reduced netlists' series resistance against Magic's (reduce_rs) |
+| reduce_share_percent | vernier | the reduction's share entered in the Makefile as 2, the percent figure, where the option takes a fraction | the reduced netlists' series resistance against Magic's (reduce_rs, whose bar is 0.75 % so that it catches this slip on every extraction seen, doc/failures.rst, F-40) |
+| replica_resistor | vernier | every shifter's replica resistor entered as 1.8 um, the middle bank's MSB gate resistor, instead of 8 um | the midscale step's excursion (midscale_excursion), which fails without it too, so the catch is pending with that row |
 
-Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, the power-on state of the shifters, the model's largest step, the line's carry overlap at bits 5 to 7 (carry_overlap), and the reduced netlists against Magic's (reduce_rs, reduce_loss, reduce_phase, reduce_s11 and reduce_s22).
+Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, the power-on state of the shifters, the model's largest step, the line's carry overlap at bits 5 to 7 (carry_overlap), the reduced netlists against Magic's (reduce_rs, reduce_loss, reduce_phase, reduce_s11 and reduce_s22), and the switching transient on the midscale bench: the largest excursion of the phase at the midscale step (midscale_excursion, at most 10 deg) and the largest rise of a gate line above on-chip vddh while switching (gate_kick, at most 20 mV).
 
-signoff/pending is empty: every row of the specification runs in CI on the banks' resistance extraction and is met. The records too long for CI are built as make targets. The model's records (datasheet, Model records; one run of `make model_records` at commit 55bdd2e) come from the drawing before the banks were redrawn, extracted with capacitance alone, and have not been run again on the present drawing: they gave a largest step at 2.1 GHz of 0.618 to 0.749 deg over the four corners with each corner's own table, at most 0.756 deg with the typical table held at every corner, and at most 0.753 deg over 200 mismatch parts at slow_cold, each with its own table. With the 2.1 GHz table the step at 2.4 GHz reached 0.950 deg at slow_cold, where no row limits it.
+signoff/pending holds two items. The midscale step's excursion (midscale_excursion, a row of the project's own, at most 10 deg) is unmet at every corner after three recorded designs of the shifter's turn-on edge (doc/failures.rst, F-41), with its best figures in the datasheet (Switching). The planted fault replica_resistor, which that row catches, stands with it, because signoff credits a catch only where the row passes without the fault. Every row of the specification runs in CI on the banks' resistance extraction and is met. The records too long for CI are built as make targets. The model's records (datasheet, Model records; one run of `make model_records` at commit 55bdd2e) come from the drawing before the banks were redrawn, extracted with capacitance alone, and have not been run again on the present drawing: they gave a largest step at 2.1 GHz of 0.618 to 0.749 deg over the four corners with each corner's own table, at most 0.756 deg with the typical table held at every corner, and at most 0.753 deg over 200 mismatch parts at slow_cold, each with its own table. With the 2.1 GHz table the step at 2.4 GHz reached 0.950 deg at slow_cold, where no row limits it.
 
-The drawing misses the wiring resistance that it aimed at (Drawn banks), by a factor of up to 2.6 at the middle MSB, although every row is met with it. No row holds that figure, so it is recorded here and in the bit table and not in signoff/pending. The function bench prints how far each gate line rises above on-chip vddh while switching (62 to 88 mV for the worst line at each corner, in the CI runs of commit 556ff80); the plan limits that to 20 mV with a keeper on the gate lines and a slowed turn-on edge, which are not built yet, and no row holds it yet. The package sweep (`make package`), the input power at junction onset (`make onset`), the quiescent current at every corner (`make quiescent`) and the crossings were run again once on the present drawing, from a tree whose circuits, benches and netlists are those of commit 556ff80. The model records were not.
+The drawing misses the wiring resistance that it aimed at (Drawn banks), by a factor of up to 2.6 at the middle MSB, although every row is met with it. No row holds that figure, so it is recorded here and in the bit table and not in signoff/pending. The package sweep (`make package`), the input power at junction onset (`make onset`), the quiescent current at every corner (`make quiescent`) and the crossings were run again once on the present drawing, from a tree whose circuits, benches and netlists are those of commit 556ff80. The model records were not.
 
 ## Run times
 
@@ -282,7 +285,7 @@ The reduced netlists that join fewer fingers (Reduced bank netlists) make every 
 
 All 84 trim runs (four corners, each nominal and with 20 mismatch samples) took 166,523 Newton iterations, and not one operating point needed gmin or source stepping.
 
-That run took 5,501 s (1 h 32 min) of wall time and 10,383 s of CPU time (10,158 s user and 225 s system, the shell and every child, from `times` and GNU time), inside CI's 120 minutes, and every configuration ended SIGNOFF PASS with the figures of the Results table: the vernier's spec took 4,243 s and its faults 394 s. The run on a clean clone of the same commit held to the other six cores (`taskset -c 2-7`) took 2,929 s (48 min 49 s) of wall time and 11,922 s of CPU time (11,681 s user and 241 s system), with the vernier's spec at 1,960 s and its faults at 245 s, and gave every row the same worst figure to the digits printed in the Results table but reduce_rs, whose figure follows the extraction (0.46 % at typ there against 0.15 % in the two-core run, doc/failures.rst, F-40). Both runs miss the 30 minutes aimed at for CI: the four function runs take about 13 minutes each, and on two cores the trim runs take 28 minutes.
+That run took 5,501 s (1 h 32 min) of wall time and 10,383 s of CPU time, and every configuration ended SIGNOFF PASS. The CI run of commit 6fbecec, with the new shifter and the midscale bench, held to two cores in the same way (a clean clone with an empty HOME, `CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`) took 5,270 s (1 h 27 min 50 s) of wall time and 9,862 s of CPU time (9,755 s user and 107 s system), inside CI's 120 minutes; the vernier's spec took 3,793 s and its faults 876 s, both banks ended SIGNOFF PASS and the vernier SIGNOFF OPEN with the items of signoff/pending. A run of the same commit on a clean clone held to the other six cores (`taskset -c 2-7`) took 2,729 s (45 min 29 s) of wall time and 10,008 s of CPU time (9,895 s user and 113 s system), with the vernier's spec at 1,395 s and its faults at 844 s, and ended the same way. Beside the 556ff80 run, the midscale bench adds four runs of about 200 s each at 20 ps steps (3 min 20 s at typ by `signoff sim`) and the planted replica fault four more, while the function bench fell from about 13 to about 9.5 minutes a corner (9 min 26 s at typ by `signoff sim`). The runs miss the 30 minutes aimed at for CI.
 
 Commit 3398daf, with a share of 0.5 % in the reduction, took 13,704 s of CPU time in its six-core CI run, and its two-core run, stopped after 60 minutes with the trim and sparams benches done, could not have ended inside 120 minutes (doc/failures.rst, F-39).
 
