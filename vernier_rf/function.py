@@ -139,7 +139,7 @@ def cycle_lags(time, output, start, stop, reference, least):
 
 def transition(time, output, start, stop, before, after, edge=None, band_deg=BAND_DEG):
     """A word change's figures from the settled phasors on either side: the
-    largest swing of the cycle-by-cycle phase outside the two settled values
+    step between them, the largest swing of the cycle-by-cycle phase outside the two settled values
     from start to stop, and, from the edge that applies the new word (start
     unless given), the time the phase spends more than band_deg from the new
     value and the time to the end of the last window that is."""
@@ -153,12 +153,7 @@ def transition(time, output, start, stop, before, after, edge=None, band_deg=BAN
     outside = (np.abs(lags - step) > band_deg) & (starts + 2 * cycle > edge)
     outside_ns = float(np.count_nonzero(outside) * cycle * 1e9)
     latency_ns = float((starts[outside][-1] + 2 * cycle - edge) * 1e9) if outside.any() else 0.0
-    return excursion, outside_ns, latency_ns
-
-
-def excursion_deg(time, output, start, before, after):
-    """Largest swing of the cycle-by-cycle phase outside its settled end values."""
-    return transition(time, output, start, start + DWELL - WINDOW, before, after)[0]
+    return step, excursion, outside_ns, latency_ns
 
 
 def reduce(time, output, lines, vdd):
@@ -195,7 +190,7 @@ def reduce(time, output, lines, vdd):
         after = phasors[index]
         name = f"{SEGMENTS[index - 1]}_to_{SEGMENTS[index]}"
         start = index * DWELL
-        excursion, outside_ns, latency_ns = transition(
+        _, excursion, outside_ns, latency_ns = transition(
             time, output, start, start + DWELL - WINDOW, before, after, edge=start + LOAD_EDGE
         )
         figures.append((f"excursion_{name}_deg", excursion))

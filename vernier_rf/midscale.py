@@ -3,7 +3,7 @@
 import os
 import sys
 
-from .function import FunctionError, finite, lag_between, lock_in, transition
+from .function import FunctionError, finite, lock_in, transition
 from .inputs import run_folder
 from .wrdata import read_wrdata
 
@@ -11,6 +11,8 @@ from .wrdata import read_wrdata
 EDGES = (20e-9, 170e-9, 320e-9)
 WORDS = (85, 63, 64, 63)
 STOP = 470e-9
+# End of each segment after a word edge
+ENDS = EDGES[1:] + (STOP,)
 # Settled phasor: the last 30 ns before an edge (before the first edge, the
 # 10 ns after the tone has filled the line)
 WINDOW = 30e-9
@@ -19,10 +21,7 @@ FIRST_WINDOW = (10e-9, 20e-9)
 
 def settled_windows():
     """Window of the settled phasor in each segment."""
-    windows = [FIRST_WINDOW]
-    ends = list(EDGES[1:]) + [STOP]
-    windows += [(end - WINDOW, end) for end in ends]
-    return windows
+    return [FIRST_WINDOW] + [(end - WINDOW, end) for end in ENDS]
 
 
 def reduce(time, output):
@@ -32,11 +31,10 @@ def reduce(time, output):
     phasors = [lock_in(time, output, start, stop) for start, stop in settled_windows()]
     figures = []
     midscale = []
-    ends = list(EDGES[1:]) + [STOP]
-    for index, edge in enumerate(EDGES):
-        stop = ends[index] - WINDOW
-        step = lag_between(phasors[index], phasors[index + 1])
-        excursion, outside_ns, latency_ns = transition(time, output, edge, stop, phasors[index], phasors[index + 1])
+    for index, (edge, end) in enumerate(zip(EDGES, ENDS)):
+        step, excursion, outside_ns, latency_ns = transition(
+            time, output, edge, end - WINDOW, phasors[index], phasors[index + 1]
+        )
         name = f"{WORDS[index]}_to_{WORDS[index + 1]}"
         figures += [
             (f"step_{name}_deg", step),
