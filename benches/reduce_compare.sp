@@ -139,13 +139,19 @@ foreach state -1 0 1 2 3 4 5 6 7 8
   setplot $sp_plot
 
   * Bank admittance and bit top nodes at 2.1 GHz
+  * A bit's top node is read at its capacitor's plate (the test point that
+  * layout/reduce.tcl adds to both netlists), not at the label's point of the
+  * top wiring: at the middle MSB, a shift of 5e-4 in the quadrature of the
+  * off-state voltage there moved the series resistance by 1 %, and the
+  * reduction's error read there went from 0.11 % to 0.82 % between Magic's
+  * extractions of one drawing (doc/failures.rst, F-44).
   * The node voltages that sp leaves are those of the last port driven, so
   * port 5 must stay the last. Any other port leaves the banks at 0 V, and
   * the divisions below then stop the run.
   foreach bank end_red mid_red end_full mid_full
     let y_{$bank} = (v(banks)[1] - v({$bank})[1])/50/v({$bank})[1]
     foreach k 0 1 2 3 4 5 6 7
-      let h_{$bank}_{$k} = v(x{$bank}.xbit{$k}_top)[1]/v({$bank})[1]
+      let h_{$bank}_{$k} = v(x{$bank}.xbit{$k}_top_plate)[1]/v({$bank})[1]
     end
   end
   if $state = -1

@@ -538,3 +538,28 @@ F-43 The two-tone run lost its even steps
    the banks' reduced netlists of this build with gear integration, not in
    one circuit. With trapezoidal integration the same deck took every step
    at 10 ps, and the bench now uses it.
+
+F-44 The reduction's series-resistance check read the label's point
+   The project's CI run of commit 3fa76fb read reduce_rs at 0.51 to 0.75 %
+   over the corners and failed it at fast_cold (0.7546 % against 0.75),
+   where the CI runs of commit 6fbecec had read 0.17 to 0.19 %. The worst
+   bit was the middle MSB. Six extractions of the same bank_mid GDS, run
+   one after another with `signoff extract`, gave five different netlists;
+   the reduced MSB read 0.11 to 0.71 % low at typ against its own full
+   netlist, and 0.82 % at fast_cold on the worst. With finger joining
+   turned off every extraction read 0.0735 %, and joining gave the same
+   clusters and the same bound on each, so the netlists differ only in
+   detail. The check split each bit into its capacitor and its switch at
+   the net's own node, which Magic puts where the label lies: a point of
+   the wiring between capacitor and switch, reached through 2 to 25 ohm
+   pieces from finger terminals. There, at the MSB, the series resistance
+   moves by 78 ohm per unit of quadrature in the off-state voltage ratio,
+   and that quadrature differed between the reduced and full netlists by
+   3e-4 to 5.5e-4, by extraction. Read at the plate of the bit's first
+   capacitor instead (a test point that layout/reduce.tcl now adds to the
+   full and the reduced netlist, on a resistor that carries no current),
+   the same six extractions read 0.15 to 0.18 % at the MSB at typ,
+   fast_cold and slow_hot, and the planted fault (the share entered in
+   percent) 1.10 to 1.23 % on three of them, against 0.89 to 1.9 % read at
+   the label's point. The bar stays at 0.75 %. The bit bench still reads
+   its own figures at the label's point, on one netlist at a time.

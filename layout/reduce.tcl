@@ -153,6 +153,37 @@ if {!$ends} {
 }
 set wiring_model "wiring r tnom=25 tc1=$tc"
 
+# Test point at each bit's capacitor plate
+# Magic gives a net's own name to the point where its label lies, which on a
+# bit's top net is a point of the wiring between the capacitor and the
+# switch. A bench that splits a bit into its capacitor and its switch reads
+# the top node at the capacitor's plate instead: the off-port terminal of the
+# net's first MIM capacitor (by instance name, numbers read as numbers) gets
+# a test point NET_plate, joined to it by a resistor that carries no
+# current, in the full and the reduced netlist alike (doc/failures.rst,
+# F-44).
+proc plate_points {devices ports} {
+    set plates [dict create]
+    foreach device [lsort -dictionary -index 0 $devices] {
+        lassign $device name nodes model
+        if {![string match -nocase cap_cmim $model] || [llength $nodes] != 2} {
+            continue
+        }
+        foreach node $nodes {
+            set cut [string first "__" $node]
+            set net [expr {$cut < 0 ? $node : [string range $node 0 [expr {$cut - 1}]]}]
+            if {$net ni $ports && ![dict exists $plates $net]} {
+                dict set plates $net $node
+            }
+        }
+    }
+    set lines {}
+    dict for {net node} $plates {
+        lappend lines "Rplate_$net ${net}_plate $node 1 wiring"
+    }
+    return $lines
+}
+
 # Only rename the subcircuit and give its resistors the wiring's coefficient
 if {$rename ne ""} {
     set output {}
@@ -164,7 +195,7 @@ if {$rename ne ""} {
                 lappend output [join [lreplace $words 1 1 $rename]] ".model $wiring_model"
             }
             .ends {
-                lappend output ".ends $rename"
+                lappend output {*}[plate_points $devices $ports] ".ends $rename"
             }
             r* {
                 lappend output "$line wiring"
@@ -1037,6 +1068,15 @@ set file [open $target w]
 puts $file "* $subckt, reduced from [file tail $netlist] by layout/reduce.tcl"
 puts $file $header
 puts $file ".model $wiring_model"
+set plate_devices [lmap line $output_devices {
+    set words [split $line]
+    set split [lsearch -glob $words "*=*"]
+    if {$split < 0} {
+        set split [llength $words]
+    }
+    list [lindex $words 0] [lrange $words 1 [expr {$split - 2}]] [lindex $words [expr {$split - 1}]]
+}]
+lappend output_resistors {*}[plate_points $plate_devices $ports]
 puts $file [join [concat $output_devices $output_resistors $output_capacitors] "\n"]
 puts $file ".ends $subckt"
 close $file

@@ -150,3 +150,23 @@ def test_rename_keeps_values(tmp_path):
     assert ".model wiring r tnom=25 tc1=3.5e-3" in lines
     expected = [line + " wiring" for line in source.read_text().splitlines() if line.startswith("R")]
     assert [line for line in lines if line.startswith("R")] == expected
+
+
+@pytest.mark.parametrize("options", [[], ["-rename", "plates_full"]])
+def test_plate_test_points(tmp_path, options):
+    # Each net off the ports gets one test point at the terminal of its first
+    # capacitor (X2 before X10: numbers are read as numbers); the test point's
+    # resistor is the only element on its node, so it carries no current
+    target = tmp_path / "plates.spice"
+    result = reduce(CASES / "reduce_plates.spice", target, *options)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    rows = elements(target)
+    points = {row[1]: row for row in rows if row[0].startswith("Rplate_")}
+    print(points)
+    assert sorted(points) == ["xbit0_top_plate", "xbit1_top_plate"]
+    capacitors = {row[0]: row[1] for row in rows if row[0][0] == "X"}
+    assert points["xbit0_top_plate"][2] == capacitors["X9"]
+    assert points["xbit1_top_plate"][2] == capacitors["X2"]
+    for node in points:
+        assert sum(node in row[1:3] for row in rows) == 1

@@ -205,7 +205,7 @@ Magic writes its resistors without a temperature coefficient, so they would keep
 
 The reduced netlists have 2,296 elements, 478 nodes and 99 devices for 324 fingers (end) and 3,515 elements, 665 nodes and 131 devices for 648 fingers (middle) in the six-core CI run of commit 556ff80 (a few elements move between builds, F-40), against 2,178 and 458, and 2,879 and 539, with the steps alone on the same extraction. Parallel fingers joined with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of fewer, larger devices, which is pessimistic. Each bank's own settling row runs on Magic's full netlist. The sweeps, the settling decks and the IIP3 deck factor the matrix with KLU, which is two to three times faster on the banks' resistor meshes and left every state file the same.
 
-The reduction is held to Magic's netlists by the rows of the reduce_compare bench (benches/reduce_compare.sp) at every corner. The bench places each bank alone, and a line of end bank, coil, middle bank, coil and end bank, on the reduced netlists beside the same on Magic's, with the gate and channel lines driven from DC sources through 100 ohm and each state set by alter. On bank words 0 and 255 and each bit alone it compares the two lines' S21, S11 and S22 at 1.8, 2.1 and 2.4 GHz, and each bit's series resistance at 2.1 GHz on each bank alone, found as in the bit bench from the top node with every bit off and with the bit alone on. Each state is one `sp` analysis, and the banks alone hang from port 5 because sp leaves the node voltages of the last port driven. S11 and S22 agree because the line is symmetric. The S11 and S22 limit is a vector error of 0.005, which moves the least return loss (about 14 dB against 10 dB) by at most 0.25 dB. From the two-core CI run of commit 556ff80:
+The reduction is held to Magic's netlists by the rows of the reduce_compare bench (benches/reduce_compare.sp) at every corner. The bench places each bank alone, and a line of end bank, coil, middle bank, coil and end bank, on the reduced netlists beside the same on Magic's, with the gate and channel lines driven from DC sources through 100 ohm and each state set by alter. On bank words 0 and 255 and each bit alone it compares the two lines' S21, S11 and S22 at 1.8, 2.1 and 2.4 GHz, and each bit's series resistance at 2.1 GHz on each bank alone, found as in the bit bench from the top node with every bit off and with the bit alone on, but with the top node read at the plate of the bit's first capacitor. layout/reduce.tcl adds that test point (NET_plate, on a resistor that carries no current) to the full and the reduced netlists, because the net's own node lies wherever Magic put the label, and there the reduction's error moved between 0.11 and 0.82 % from one extraction of the drawing to another (doc/failures.rst, F-44). Each state is one `sp` analysis, and the banks alone hang from port 5 because sp leaves the node voltages of the last port driven. S11 and S22 agree because the line is symmetric. The S11 and S22 limit is a vector error of 0.005, which moves the least return loss (about 14 dB against 10 dB) by at most 0.25 dB. From the two-core CI run of commit 556ff80:
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -216,7 +216,7 @@ The reduction is held to Magic's netlists by the rows of the reduce_compare benc
 
 These figures come from the CI run of commit 6fbecec held to two cores. In the six-core CI run of the same commit, built from another extraction, reduce_rs read 0.282, 0.225, 0.220 and 0.339 %; in the two CI runs of commit 556ff80 it read up to 0.16 and 0.52 % (doc/failures.rst, F-40).
 
-The worst series resistance is the middle bank's MSB at every corner. Two extractions of the same drawing differ by about 0.3 % on that bit (F-40), but the reduced and the full netlists of one build always come from one extraction. A planted fault enters the share as 2 where the option takes a fraction, and the reduce_rs row catches it (1.32 to 1.53 % at typ, slow_hot and fast_cold in a trial with the share at 5, which likewise never halves a step).
+The worst series resistance is the middle bank's MSB at every corner. Two extractions of the same drawing differ by about 0.3 % on that bit (F-40), but the reduced and the full netlists of one build always come from one extraction. A planted fault enters the share as 2 where the option takes a fraction, and the reduce_rs row catches it. Read at the capacitor plates, six extractions of one drawing gave the correct reduction 0.15 to 0.18 % and the fault 1.10 to 1.23 % (on three of them) at typ, slow_hot and fast_cold, with the deck run outside signoff (F-44).
 
 The reduce_check bench (`make reduce_check`, benches/reduce_check.sp) is kept as a design bench for the settling times. It places a whole line with its shifters on the reduced banks beside one on Magic's netlists and compares the settling time of every gate, top and mid node over the 0x7F to 0x80 step and back, besides S21 on the same words. It takes about 4 CPU minutes a corner and was not run again on the present netlists. On the earlier drawing it gave settling times within 0.35 % at typ and 0.54 % at slow_hot (commit 584f992).
 
@@ -254,7 +254,7 @@ CI installs what it uses, runs `make all` (the netlists, the map for d_cosim, th
 | msb_gate_resistor | bank_end | the end bank's most significant gate resistors entered as 37 um instead of 3.7 um, which the schematic and the drawing both take | the settling row (bank_settle) |
 | mid_bit6_mim | vernier | the middle bank's bit 6 MIM entered as 25.165 um square instead of 21.565 um, which the drawing takes too | the model's largest step along the table, from its block runs (model_step) |
 | map_write_reload | vernier | a write to the entry that the phase word selects never marks the output stale | the map bench (map_bench) |
-| reduce_share_percent | vernier | the reduction's share entered in the Makefile as 2, the percent figure, where the option takes a fraction | the reduced netlists' series resistance against Magic's (reduce_rs, whose bar is 0.75 % so that it catches this slip on every extraction seen, doc/failures.rst, F-40) |
+| reduce_share_percent | vernier | the reduction's share entered in the Makefile as 2, the percent figure, where the option takes a fraction | the reduced netlists' series resistance against Magic's (reduce_rs, whose bar is 0.75 %, doc/failures.rst, F-40 and F-44) |
 | replica_resistor | vernier | every shifter's replica resistor entered as 1.8 um, the middle bank's MSB gate resistor, instead of 8 um | the midscale step's excursion (midscale_excursion), which fails without it too, so the catch is pending with that row |
 
 Rows of the project's own, in signoff/vernier.toml, hold the whole-circuit run to the bank word that reached the shifters and to the phase of three middle words, the power-on state of the shifters, the model's largest step, the line's carry overlap at bits 5 to 7 (carry_overlap), the reduced netlists against Magic's (reduce_rs, reduce_loss, reduce_phase, reduce_s11 and reduce_s22), and the switching transient on the midscale bench: the largest excursion of the phase at the midscale step (midscale_excursion, at most 10 deg) and the largest rise of a gate line above on-chip vddh while switching (gate_kick, at most 20 mV).

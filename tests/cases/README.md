@@ -17,5 +17,6 @@ The netlists for layout/reduce.tcl are written by hand:
 | Netlist | Contents |
 |---|---|
 | reduce_network.spice | series, parallel and star resistors between three ports (45 ohm from a to b, and a triangle of 270 ohm from the star), a floating piece of 1 fF and 2 fF, and two fingers drawn in opposite orientations |
+| reduce_plates.spice | two bit nets with capacitors to the port rf (one on xbit0_top, two on xbit1_top, X2 and X10) and a capacitor from rf to the port vss, for the plate test points |
 | reduce_spine.spice | one device of four fingers on a drain spine of 1 ohm steps, 1.875 ohm for equal finger currents and 1 ohm with every finger joined |
 | reduce_no_ends.spice, reduce_bad_value.spice, reduce_no_subckt.spice | garbled netlists that the script must refuse |
