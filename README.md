@@ -205,16 +205,16 @@ Magic writes its resistors without a temperature coefficient, so they would keep
 
 The reduced netlists have 2,296 elements, 478 nodes and 99 devices for 324 fingers (end) and 3,515 elements, 665 nodes and 131 devices for 648 fingers (middle) in the six-core CI run of commit 556ff80 (a few elements move between builds, F-40), against 2,178 and 458, and 2,879 and 539, with the steps alone on the same extraction. Parallel fingers joined with m share one mismatch draw, so the switches' own mismatch in the step row's samples is that of fewer, larger devices, which is pessimistic. Each bank's own settling row runs on Magic's full netlist. The sweeps, the settling decks and the IIP3 deck factor the matrix with KLU, which is two to three times faster on the banks' resistor meshes and left every state file the same.
 
-The reduction is held to Magic's netlists by the rows of the reduce_compare bench (benches/reduce_compare.sp) at every corner. The bench places each bank alone, and a line of end bank, coil, middle bank, coil and end bank, on the reduced netlists beside the same on Magic's, with the gate and channel lines driven from DC sources through 100 ohm and each state set by alter. On bank words 0 and 255 and each bit alone it compares the two lines' S21, S11 and S22 at 1.8, 2.1 and 2.4 GHz, and each bit's series resistance at 2.1 GHz on each bank alone, found as in the bit bench from the top node with every bit off and with the bit alone on, but with the top node read at the plate of the bit's first capacitor. layout/reduce.tcl adds that test point (NET_plate, on a resistor that carries no current) to the full and the reduced netlists, because the net's own node lies wherever Magic put the label, and there the reduction's error moved between 0.11 and 0.82 % from one extraction of the drawing to another (doc/failures.rst, F-44). Each state is one `sp` analysis, and the banks alone hang from port 5 because sp leaves the node voltages of the last port driven. S11 and S22 agree because the line is symmetric. The S11 and S22 limit is a vector error of 0.005, which moves the least return loss (about 14 dB against 10 dB) by at most 0.25 dB. From the two-core CI run of commit 556ff80:
+The reduction is held to Magic's netlists by the rows of the reduce_compare bench (benches/reduce_compare.sp) at every corner. The bench places each bank alone, and a line of end bank, coil, middle bank, coil and end bank, on the reduced netlists beside the same on Magic's, with the gate and channel lines driven from DC sources through 100 ohm and each state set by alter. On bank words 0 and 255 and each bit alone it compares the two lines' S21, S11 and S22 at 1.8, 2.1 and 2.4 GHz, and each bit's series resistance at 2.1 GHz on each bank alone, found as in the bit bench from the top node with every bit off and with the bit alone on, but with the top node read at the plate of the bit's first capacitor. layout/reduce.tcl adds that test point (NET_plate, on a resistor that carries no current) to the full and the reduced netlists, because the net's own node lies wherever Magic put the label, and there the reduction's error moved between 0.11 and 0.82 % from one extraction of the drawing to another (doc/failures.rst, F-44). Each state is one `sp` analysis, and the banks alone hang from port 5 because sp leaves the node voltages of the last port driven. S11 and S22 agree because the line is symmetric. The S11 and S22 limit is a vector error of 0.005, which moves the least return loss (about 14 dB against 10 dB) by at most 0.25 dB. From the two-core CI run of commit 5f49e9b:
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| reduce_rs | 0.75 % | 0.169 % | 0.144 % | 0.148 % | 0.185 % |
-| reduce_loss | 0.05 dB | 0.0019 dB | 0.0027 dB | 0.0017 dB | 0.0014 dB |
-| reduce_phase | 0.02 deg | 0.0040 deg | 0.0053 deg | 0.0041 deg | 0.0041 deg |
-| reduce_s11, reduce_s22 | 0.005 | 0.00018 | 0.00024 | 0.00016 | 0.00013 |
+| reduce_rs | 0.75 % | 0.164 % | 0.146 % | 0.144 % | 0.176 % |
+| reduce_loss | 0.05 dB | 0.0017 dB | 0.0027 dB | 0.0015 dB | 0.0013 dB |
+| reduce_phase | 0.02 deg | 0.0040 deg | 0.0052 deg | 0.0041 deg | 0.0040 deg |
+| reduce_s11, reduce_s22 | 0.005 | 0.00015 | 0.00020 | 0.00013 | 0.00011 |
 
-These figures come from the CI run of commit 6fbecec held to two cores. In the six-core CI run of the same commit, built from another extraction, reduce_rs read 0.282, 0.225, 0.220 and 0.339 %; in the two CI runs of commit 556ff80 it read up to 0.16 and 0.52 % (doc/failures.rst, F-40).
+These figures come from the CI run of commit 5f49e9b held to two cores, with each bit read at its capacitor plate. Read at the label's point, reduce_rs had varied with the extraction: 0.17 to 0.19 % and 0.22 to 0.34 % in the two CI runs of commit 6fbecec, and 0.51 to 0.75 % in the CI run of commit 3fa76fb, where it failed at fast_cold (doc/failures.rst, F-40 and F-44).
 
 The worst series resistance is the middle bank's MSB at every corner. Two extractions of the same drawing differ by about 0.3 % on that bit (F-40), but the reduced and the full netlists of one build always come from one extraction. A planted fault enters the share as 2 where the option takes a fraction, and the reduce_rs row catches it. Read at the capacitor plates, six extractions of one drawing gave the correct reduction 0.15 to 0.18 % and the fault 1.10 to 1.23 % (on three of them) at typ, slow_hot and fast_cold, with the deck run outside signoff (F-44).
 
@@ -285,7 +285,7 @@ The reduced netlists that join fewer fingers (Reduced bank netlists) make every 
 
 All 84 trim runs (four corners, each nominal and with 20 mismatch samples) took 166,523 Newton iterations, and not one operating point needed gmin or source stepping.
 
-That run took 5,501 s (1 h 32 min) of wall time and 10,383 s of CPU time, and every configuration ended SIGNOFF PASS. The CI run of commit 6fbecec, with the new shifter and the midscale bench, held to two cores in the same way (a clean clone with an empty HOME, `CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`) took 5,270 s (1 h 27 min 50 s) of wall time and 9,862 s of CPU time (9,755 s user and 107 s system), inside CI's 120 minutes; the vernier's spec took 3,793 s and its faults 876 s, both banks ended SIGNOFF PASS and the vernier SIGNOFF OPEN with the items of signoff/pending. A run of the same commit on a clean clone held to the other six cores (`taskset -c 2-7`) took 2,729 s (45 min 29 s) of wall time and 10,008 s of CPU time (9,895 s user and 113 s system), with the vernier's spec at 1,395 s and its faults at 844 s, and ended the same way. Beside the 556ff80 run, the midscale bench adds four runs of about 200 s each at 20 ps steps (3 min 20 s at typ by `signoff sim`) and the planted replica fault four more, while the function bench fell from about 13 to about 9.5 minutes a corner (9 min 26 s at typ by `signoff sim`). The runs miss the 30 minutes aimed at for CI.
+That run took 5,501 s (1 h 32 min) of wall time and 10,383 s of CPU time, and every configuration ended SIGNOFF PASS. The CI run of commit 6fbecec, with the new shifter and the midscale bench, held to two cores in the same way (a clean clone with an empty HOME, `CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`) took 5,270 s (1 h 27 min 50 s) of wall time and 9,862 s of CPU time (9,755 s user and 107 s system), inside CI's 120 minutes; the vernier's spec took 3,793 s and its faults 876 s, both banks ended SIGNOFF PASS and the vernier SIGNOFF OPEN with the items of signoff/pending. A run of the same commit on a clean clone held to the other six cores (`taskset -c 2-7`) took 2,729 s (45 min 29 s) of wall time and 10,008 s of CPU time (9,895 s user and 113 s system), with the vernier's spec at 1,395 s and its faults at 844 s, and ended the same way. Beside the 556ff80 run, the midscale bench adds four runs of about 200 s each at 20 ps steps (3 min 20 s at typ by `signoff sim`) and the planted replica fault four more, while the function bench fell from about 13 to about 9.5 minutes a corner (9 min 26 s at typ by `signoff sim`). The CI run of commit 5f49e9b, which reads the reduction check at the capacitor plates, held to two cores in the same way, took 4,440 s (1 h 14 min) of wall time and 8,397 s of CPU time (8,312 s user and 86 s system), with the vernier's spec at 3,282 s and its faults at 712 s, and ended the same way (the other cores were busy with layout and sign-off runs of less load than a second CI run). The runs miss the 30 minutes aimed at for CI.
 
 Commit 3398daf, with a share of 0.5 % in the reduction, took 13,704 s of CPU time in its six-core CI run, and its two-core run, stopped after 60 minutes with the trim and sparams benches done, could not have ended inside 120 minutes (doc/failures.rst, F-39).
 
