@@ -153,6 +153,17 @@ if {!$ends} {
 }
 set wiring_model "wiring r tnom=25 tc1=$tc"
 
+# Name classes
+# A Magic subnode is named after its net with a __ suffix, so the net's own
+# name stays a node of its own wherever a label put it.
+proc root {node} {
+    set cut [string first "__" $node]
+    if {$cut < 0} {
+        return $node
+    }
+    return [string range $node 0 [expr {$cut - 1}]]
+}
+
 # Test point at each bit's capacitor plate
 # Magic gives a net's own name to the point where its label lies, which on a
 # bit's top net is a point of the wiring between the capacitor and the
@@ -170,8 +181,7 @@ proc plate_points {devices ports} {
             continue
         }
         foreach node $nodes {
-            set cut [string first "__" $node]
-            set net [expr {$cut < 0 ? $node : [string range $node 0 [expr {$cut - 1}]]}]
+            set net [root $node]
             if {$net ni $ports && ![dict exists $plates $net]} {
                 dict set plates $net $node
             }
@@ -233,16 +243,6 @@ proc census {resistors capacitors devices} {
 }
 lassign [census $resistors $capacitors $devices] elements_before nodes_before
 
-# Name classes
-# A Magic subnode is named after its net with a __ suffix, so the net's own
-# name stays a node of its own wherever a label put it.
-proc root {node} {
-    set cut [string first "__" $node]
-    if {$cut < 0} {
-        return $node
-    }
-    return [string range $node 0 [expr {$cut - 1}]]
-}
 proc grounded {node} {
     global ground
     expr {$node eq "0" || [root $node] eq $ground}
@@ -1068,15 +1068,7 @@ set file [open $target w]
 puts $file "* $subckt, reduced from [file tail $netlist] by layout/reduce.tcl"
 puts $file $header
 puts $file ".model $wiring_model"
-set plate_devices [lmap line $output_devices {
-    set words [split $line]
-    set split [lsearch -glob $words "*=*"]
-    if {$split < 0} {
-        set split [llength $words]
-    }
-    list [lindex $words 0] [lrange $words 1 [expr {$split - 2}]] [lindex $words [expr {$split - 1}]]
-}]
-lappend output_resistors {*}[plate_points $plate_devices $ports]
+lappend output_resistors {*}[plate_points $others $ports]
 puts $file [join [concat $output_devices $output_resistors $output_capacitors] "\n"]
 puts $file ".ends $subckt"
 close $file
