@@ -523,8 +523,10 @@ The return loss falls by about 3 dB against an ideal ground, while the range
 only grows with the lead's inductance, so the return loss sets the largest
 inductance at every corner. The sweep steps the lead by 0.25 nH up to 2 nH and
 more coarsely above, and the largest inductance is interpolated linearly
-between the two swept points around the 10 dB crossing. You must keep the
-vss lead below 1.3 nH, counting the bond wires and the package together.
+between the two swept points around the 10 dB crossing. With vdd and vddh
+each bonded through about 1 nH and decoupled on chip as above, you must keep
+the vss lead below 1.3 nH, counting the bond wires and the package together,
+because those supply leads carry part of the RF return.
 Two bond wires in parallel (0.5 nH) meet this with a margin of 2.6. On the
 drawing of commit 584f992 the limit was 2.17 nH: the shields between the
 control lines, the larger middle MSB and the smaller end-bank bits moved the
@@ -537,7 +539,10 @@ Bring vdd up first and take vddh down first. If vddh comes up while vdd is
 absent, a power-on clear in the vddh domain (a cap_cmim on each side of each
 shifter's latch) sets every gate line high. With the channel lines at 0 this
 is the on state, in which no junction is forward biased and no current flows.
-Power-sequence bench, schematic shifters, CI run of commit 6fbecec:
+Power-sequence bench, CI run of commit 6fbecec: one schematic shifter drives a
+gate line and a channel line that are separate rhigh-and-MIM networks to
+ground, without the bank switches that couple them; vddh comes up, then vdd,
+and vddh goes down before vdd:
 
 .. list-table::
    :header-rows: 1
@@ -572,12 +577,17 @@ Power-sequence bench, schematic shifters, CI run of commit 6fbecec:
      - 0.0045 uA
      - 0.0027 uA
      - 0.0026 uA
-   * - Lowest gate or channel line voltage
+   * - Lowest gate or channel line voltage, one shifter into the lumped lines
      - at least -0.3 V
      - -0.037 V
      - -0.019 V
      - -0.038 V
      - -0.043 V
+
+In the whole vernier, with vddh taken down before vdd, the bound is not met:
+once vddh is down nothing drives the gate lines, and as vdd falls the channel
+lines can pull them below -0.3 V through the switches' gate-to-channel
+capacitance.
 
 After reset the map drives bank word 0 (every bit off) and holds the linear
 table, so the vernier works uncalibrated until you write the trim table.

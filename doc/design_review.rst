@@ -398,4 +398,11 @@ failing case, the fix and the row or run that now covers it.
        hold device go slowly (DR-27).
      - Row gate_kick: 2.7 to 5.6 mV above on-chip vddh over the
        steps 85 to 63, 63 to 64 and 64 to 63, at every corner.
+   * - DR-50
+     - minor
+     - Two datasheet figures held only on their benches: the lowest line
+       voltage (one shifter, lumped lines) and the 1.3 nH vss limit (supply
+       leads share the RF return).
+     - Both statements name their conditions.
+     - powerseq and ``make package`` as they stand.
 

@@ -50,7 +50,7 @@ Against the drawing before (CI run of commit 3ca8a54), the range at 1.8 GHz fell
 
 The map's DRC count leaves out the kit's global density rules, which hold for the whole chip with its fill and not for a block.
 
-In the function bench's package (0.5 nH and 0.05 ohm on vss, `make package` run once on commit 556ff80, datasheet, S-parameters in the package) the least return loss is 11.0 to 11.8 dB over the four corners and the range at 1.8 GHz 51.0 to 60.5 deg. The largest vss inductance that keeps the return loss at 10 dB and the range at 45 deg is 1.30 nH, set by fast_cold and slow_cold, so the vss lead, bond wires and package together must stay below it. It was 2.17 nH on the drawing before.
+In the function bench's package (0.5 nH and 0.05 ohm on vss, `make package` run once on commit 556ff80, datasheet, S-parameters in the package) the least return loss is 11.0 to 11.8 dB over the four corners and the range at 1.8 GHz 51.0 to 60.5 deg. The largest vss inductance that keeps the return loss at 10 dB and the range at 45 deg is 1.30 nH, set by fast_cold and slow_cold, so with vdd and vddh each bonded through about 1 nH and decoupled on chip as in that package, the vss lead, bond wires and package together must stay below it; those supply leads carry part of the RF return. It was 2.17 nH on the drawing before.
 
 ## Running it
 
