@@ -285,7 +285,7 @@ The reduced netlists that join fewer fingers (Reduced bank netlists) make every 
 
 All 84 trim runs (four corners, each nominal and with 20 mismatch samples) took 166,523 Newton iterations, and not one operating point needed gmin or source stepping.
 
-That run took 5,501 s (1 h 32 min) of wall time and 10,383 s of CPU time, and every configuration ended SIGNOFF PASS. The CI run of commit 6fbecec, with the new shifter and the midscale bench, held to two cores in the same way (a clean clone with an empty HOME, `CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`) took 5,270 s (1 h 27 min 50 s) of wall time and 9,862 s of CPU time (9,755 s user and 107 s system), inside CI's 120 minutes; the vernier's spec took 3,793 s and its faults 876 s, both banks ended SIGNOFF PASS and the vernier SIGNOFF OPEN with the items of signoff/pending. A run of the same commit on a clean clone held to the other six cores (`taskset -c 2-7`) took 2,729 s (45 min 29 s) of wall time and 10,008 s of CPU time (9,895 s user and 113 s system), with the vernier's spec at 1,395 s and its faults at 844 s, and ended the same way. Beside the 556ff80 run, the midscale bench adds four runs of about 200 s each at 20 ps steps (3 min 20 s at typ by `signoff sim`) and the planted replica fault four more, while the function bench fell from about 13 to about 9.5 minutes a corner (9 min 26 s at typ by `signoff sim`). The CI run of commit 5f49e9b, which reads the reduction check at the capacitor plates, held to two cores in the same way, took 4,440 s (1 h 14 min) of wall time and 8,397 s of CPU time (8,312 s user and 86 s system), with the vernier's spec at 3,282 s and its faults at 712 s, and ended the same way (the other cores were busy with layout and sign-off runs of less load than a second CI run). The CI run of commit 3e74071, whose circuits, benches and netlists are those of 5f49e9b, held to two cores in the same way on another machine, took 14,093 s (3 h 55 min) of wall time and 26,250 s of CPU time (25,913 s user and 338 s system), over CI's 120 minutes, with the vernier's spec at 10,067 s and its faults at 2,363 s; it ended the same way with the same figures, so that machine's cores took 3.1 times the CPU time for the same work. The runs miss the 30 minutes aimed at for CI.
+That run took 5,501 s (1 h 32 min) of wall time and 10,383 s of CPU time, and every configuration ended SIGNOFF PASS. The CI run of commit 6fbecec, with the new shifter and the midscale bench, held to two cores in the same way (a clean clone with an empty HOME, `CI=true HOME= taskset -c 0,1 /usr/bin/time -v bash .ci/run`) took 5,270 s (1 h 27 min 50 s) of wall time and 9,862 s of CPU time (9,755 s user and 107 s system), inside CI's 120 minutes; the vernier's spec took 3,793 s and its faults 876 s, both banks ended SIGNOFF PASS and the vernier SIGNOFF OPEN with the items of signoff/pending. A run of the same commit on a clean clone held to the other six cores (`taskset -c 2-7`) took 2,729 s (45 min 29 s) of wall time and 10,008 s of CPU time (9,895 s user and 113 s system), with the vernier's spec at 1,395 s and its faults at 844 s, and ended the same way. Beside the 556ff80 run, the midscale bench adds four runs of about 200 s each at 20 ps steps (3 min 20 s at typ by `signoff sim`) and the planted replica fault four more, while the function bench fell from about 13 to about 9.5 minutes a corner (9 min 26 s at typ by `signoff sim`). The CI run of commit 5f49e9b, which reads the reduction check at the capacitor plates, held to two cores in the same way, took 4,440 s (1 h 14 min) of wall time and 8,397 s of CPU time (8,312 s user and 86 s system), with the vernier's spec at 3,282 s and its faults at 712 s, and ended the same way (the other cores were busy with layout and sign-off runs of less load than a second CI run). The CI run of commit 3e74071, whose circuits, benches and netlists are those of 5f49e9b, held to two cores in the same way on another machine, took 14,093 s (3 h 55 min) of wall time and 26,250 s of CPU time (25,913 s user and 338 s system), over CI's 120 minutes, with the vernier's spec at 10,067 s and its faults at 2,363 s; it ended the same way, with midscale_excursion, gate_kick and settle as in that run and reduce_rs at 0.168, 0.148, 0.147 and 0.180 % against 0.164, 0.146, 0.144 and 0.176 %, since Magic's extraction differs from run to run (doc/failures.rst, F-40), so that machine's cores took 3.1 times the CPU time for the same work. The runs miss the 30 minutes aimed at for CI.
 
 Commit 3398daf, with a share of 0.5 % in the reduction, took 13,704 s of CPU time in its six-core CI run, and its two-core run, stopped after 60 minutes with the trim and sparams benches done, could not have ended inside 120 minutes (doc/failures.rst, F-39).
 
